@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed twice by reading and hand calculation before the circuits were drawn up, and the findings below were fixed in the plan or in the circuits. Each row names the test or run that covers the case. A row marked open is listed in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With a plain delay line, a fast decision pulls cmp_en low while the line still holds the level from before the release, so the comparator is released again about 0.3 ns after its reset and bit 2 fails near codes 64 and 192.
+     - serious
+     - The temporizer's stages alternate NOR2 and NAND2 with cmp_en as the second input, so a rising cmp_en presets the line and only the reset edge ripples to the tap.
+     - Row reset_window (bitcycle, shortest reset at 1 and 64 LSB against the MSB settling time), row msb_settled, the ramp codes.
+   * - R2
+     - With start feeding slice 1, its enable is XNOR(1, 1) = 1, so no latch ever stores and eoc never rises.
+     - serious
+     - Slice 1 takes startb in place of a previous p output.
+     - `make ramp` at tt: eoc in every window and all 17 codes.
+   * - R3
+     - The bootstrap capacitors charge only while clk is low, so the first track after power-up samples with empty capacitors.
+     - serious
+     - Every bench starts with a dummy clock cycle (clk low for 5 ns, then a full track period).
+     - The ramp's 17th conversion repeats the first level (repeat_error_lsb).
+   * - R4
+     - Judged against the next sampling edge, every conversion gains 10 ns of slack that the latches do not have, and a count of stored bits reads 0.
+     - serious
+     - Every conversion is judged against the rising clk edge that ends its own window, and a window with no eoc gets a negative slack.
+     - tests/measure.test: a record missing one eoc and a conversion cut off by the rising edge.
+   * - R5
+     - At a metastable decision the enabled latch can be left half-way when the comparator resets, which leaves eoc low and both drivers of a bit half on.
+     - serious
+     - The decision latch has keepers that finish a decision after its inputs drop, and node A is pulled low only once the enabled latch's bitp or bitn is up, so the comparator keeps driving the latch until it has resolved.
+     - Row meta_eoc at the MSB threshold and at the 128/129 threshold, which also prints ctlp8 and ctln8.
+   * - R6
+     - A pull-up driven by b alone fights the stop device for about 28 ns of every 40 ns, costing 0.16 to 0.38 mW.
+     - moderate
+     - The pull-up is driven by NAND(run, b) with run = NOR(startb, finish).
+     - Row power; the ramp prints idle_ua, the vdd current between eoc and the next rising clk edge.
+   * - R7
+     - The boosted gate reaches about 2.3 V at ff_hot, so a PMOS on it with its gate on vss sees more than its oxide allows.
+     - moderate
+     - The boosted PMOS has its well on the boosted node and its gate on the capacitor's bottom plate, and the discharge path has a protection device.
+     - Rows sampler_vgs, sampler_vgd and sampler_vds. Open: up to 1.49 V is seen, mostly from clock-edge overshoot and the protection device during discharge.
+   * - R8
+     - With 2.1 fF units the top-plate parasitic is 9 to 13% of the array, the range shrinks below the ramp's ends and the end codes saturate.
+     - serious
+     - See case 5 below, which replaced this fix.
+     - The ramp's end codes, and the dac bench, which prints the top-plate parasitic with the sampler and comparator attached.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A latch that resolves 0.9 ns after valid, after the comparator has reset, switches the MSB too late for the second decision, so an input 50 uV above the MSB threshold can read 192 while eoc is still on time.
+     - serious
+     - The comparator is reset only when the enabled latch has resolved (node A pull-down gated by bitp or bitn of the enabled slice), so the DAC always gets the whole trimmed window.
+     - Row meta_eoc: meta prints a negative slack unless the code is one of the two beside the threshold.
+   * - 2
+     - An MSB step 30 mV short at the second decision leaves every ramp code right but reads 192 for 0.40 V.
+     - serious
+     - A row of our own converts the mid-code levels of codes 64 and 191 at every corner.
+     - Row msb_settled.
+   * - 3
+     - d0's flip-flop is clocked by its own decision, so a missed setup leaves a stuck d0 that no linearity row sees.
+     - serious
+     - The output flip-flops are clocked two stages after finish, which rises only once the eighth latch has resolved, and the eoc pin rises two stages after them.
+     - Every whole-macro bench gives a conversion a negative slack unless d7..d0 equal the eight latched decisions.
+   * - 4
+     - The model would add only kT/C noise to an ideal sample, while a weakly boosted switch at ss_cold distorts a near-Nyquist tone.
+     - moderate
+     - The sampler bench converts a -1 dBFS near-Nyquist sine at every corner; the model must take the measured error.
+     - Row sampler_tracking. Open: the model is not built yet.
+   * - 5
+     - The top-plate parasitic shrinks the range to +/-0.857 V, so the specified full scale clips by about 6 LSB at its ends.
+     - serious
+     - Units of 20 fF, no dummy unit (the parasitic stands in for it), and the ramp runs over the full scale on the mid-code levels of codes 0, 17, ..., 255.
+     - The ramp's end codes and fit (codes 1 and 254 at the ends at tt, a gain of 0.997, so nothing clips), and the dac bench (a parasitic of 1.8 units, 36 fF, at tt).

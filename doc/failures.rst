@@ -1,0 +1,70 @@
+Design failures
+===============
+
+Each entry is a circuit or bench that did not work when first simulated, with its cause and the fix. Entries marked open are not fixed and stand in signoff/pending.
+
+Reset loop and slices
+---------------------
+
+Temporizer far too slow
+   With 0.5 um channels in the temporizer the default tap held the comparator in reset for 1.9 ns at tt and the bit cycle was 3.2 ns. The channels were cut to 0.25 um, the line was shortened to ten stages and the default tap (trim2) moved to the sixth stage, which gives a 1.6 ns cycle at tt.
+
+Slow path from decision to comparator reset
+   The first done logic (two NOR2 gates driving one NMOS on node A) took 0.5 ns from the comparator's decision to cmp_en falling. The two gates were replaced by an NMOS stack on node A (enb in series with bitp or bitn), with one device per slice on node A to keep its capacitance down, and the bitp and bitn inverters and latch devices were widened. The path now takes about 0.4 ns at tt.
+
+Bit cycle cut short at ss_cold
+   The bitcycle transient of 26 ns saw only seven of the eight releases at ss_cold, where a cycle takes 2.7 ns. The transient is now 40 ns long.
+
+MSB settling measured on the wrong edge
+   The first bitcycle measurement took bit 2's switching as the first time botp2 left vref after the MSB step. The MSB step itself kicks botp2 down to about 0.5 V through the array, so the settling time read 1.5 ns. Bit 2 is now taken to switch when botp2 leaves vref by 1% after the next release, which gives 0.67 ns at tt, -40 C.
+
+Comparator
+----------
+
+Slow release at ss_cold
+   The first sizing (pair 5 um / 0.4 um with its wells on vdd, 3 um tail, 1 um enable device) took 1.11 ns from release to decision at ss_cold and cm 0.5, because the pair had about 0.2 V of overdrive. A 10 um / 0.3 um pair with its wells on the tail, a 6 um tail and 0.5 um inner-node resets brought it to 0.71 ns.
+
+Slow reset
+   The outputs took 0.215 ns to reset at tt with 1 um reset devices. 2 um devices give 0.139 ns.
+
+Offset at low common mode (open)
+   The offset sigma is 13.5 mV at cm 0.07 at tt (30 samples), against the specification's 5 mV. The PMOS pair stays saturated only while its drains are below cm + |Vthp|, about 0.31 V at tt, but the NMOS latch inputs conduct only above their threshold, so at cm 0.07 the pair is in triode when the latch acts and the latch's own mismatch sets the offset. At ff_hot the pair's large overdrive gives the same result at cm 0.5 (9.1 mV). Two recorded attempts did not fix it:
+
+   1. First cut, and narrower or current-limited preamp tails, smaller cross-coupled devices and no inner-node resets: the latch input's share of the offset stayed at 0.6 to 0.8 of its own mismatch at cm 0.07, and the slower variants missed the 0.75 ns release-to-decision target at ss_cold.
+   2. A PMOS-input StrongArm latch enabled a few gates after the preamp: the latch's tail kick threw dp and dn up by 0.35 V, a stronger preamp drove them to vdd before the latch acted, cancelling capacitors gave the wrong sign at cm 0.5, and the variant that decided correctly took 0.65 ns at tt (limit 0.45 ns) and found no flip in half of its offset samples.
+
+   3. A kicked preamp tail: during reset a weak pull-up holds the tail one pair Vsg above the input common mode, and at release a 38 fF cap_cmim lifts it by a fixed step, so the pair starts with a similar small overdrive at both common modes. The pair's wells moved to vdd, which keeps it saturated up to about 0.55 V at cm 0.07, and the latch inputs grew to 6 um / 0.3 um, which were the largest remaining term. This brought the offset to 5.03 mV at tt and 5.48 mV at ff_hot at cm 0.07 (4.47 mV at ss_cold) and 2.1 to 3.8 mV at cm 0.5, within the speed targets (0.65 ns at ss_cold). Along the way a 38 fF kick with the wells on the tail drove dp and dn into triode, a kick without a tail switch ran out of charge once the larger latch inputs loaded dp and dn (0.53 to 0.71 ns), and the larger input junctions slowed the reset to 0.25 ns at ss_cold until the inner resets were widened to 1 um.
+
+   The third design is used. It still misses 5 mV at cm 0.07 at tt and ff_hot, and its pull-up raises the reset-state input capacitance from 11.8 to 18.7 fF, which is why the top-plate parasitic grew past two units.
+
+Loser output dip (open)
+   The losing comparator output dips to about 0.6 vdd before the reset. The NAND valid and the slices read it correctly in every run so far, but it leaves little margin.
+
+Sampler
+-------
+
+Bottom plate below ground at track start
+   Releasing the bottom-plate ground switch with clkb let the boost capacitor dump charge into the gate, and the bottom plate fell to -0.39 V. The switch is now driven by a delayed clkb and is 10 um wide.
+
+Middle node of the discharge path short of vdd
+   Left to the protection device, the node between the protection and discharge devices stopped a threshold below vdd during track, so the protection device saw 1.49 V. A PMOS now holds the node at vdd during track.
+
+A longer switch leaked more
+   Lengthening the main switch to 0.18 um to cut leakage at ff_hot raised the feedthrough from 0.14 to 0.49 LSB, because sg13_lv_nmos has a reverse short-channel effect. The switch stays at minimum length and both switch and dummy were halved to 8 um, which gives 0.05 LSB.
+
+Overstress from a fast bottom-plate rise
+   The boosted gate rose faster than the top plate could follow a full-scale step (1.395 V gate to drain on the main switch). A 1 um input device in place of 4 um brought it to 1.364 V.
+
+Gate kick at hold start
+   The rising gate of the boost PMOS coupled through the ctop-to-gate PMOS and lifted the switch gate about 0.12 V as it sampled. Halving that PMOS to 4 um reduced the kick.
+
+Operating point with floating top plates
+   With the top plates floating, the operating point fell back to the transient method and gate leakage pulled a top plate to 1.1 V. The sampler bench sets a 1e12 Ohm shunt option, which moves a held plate by under 1 uV a hold.
+
+Device voltages above 1.32 V (open)
+   Every sampler device should keep |Vgs|, |Vgd| and |Vds| within 1.32 V. The worst seen is 1.49 V at ss_cold (|Vds| of the protection device during discharge) and 1.52 V at ff_hot (the local clkb delay stages, kicked through the bottom-plate switch). The clock inputs also overshoot the rails by about 30 mV at ff_hot. Two recorded attempts did not fix it:
+
+   1. First cut, tuned device by device: 1.36 V at ff_hot on the devices it checked.
+   2. Four discharge schemes (a cross-coupled latch floating on the boost capacitor, the same with the bottom plate grounded at once, and two kick-capacitor variants): each either moved the floating latch as a whole (1.46 to 1.62 V) or pushed the turn-off past 220 ps at ss_cold (up to 790 ps).
+
+   The first cut is kept because it meets tracking, turn-off and feedthrough.

@@ -1,0 +1,363 @@
+# Tests of benches/measure.tcl on the synthetic records in tests/cases
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches measure.tcl]
+
+proc case {name} {
+    return [measure::read_record [file join $::root tests cases $name]]
+}
+
+# Equal within 0.1%, which still catches a factor of 2 or a sign.
+proc near {value expected {tolerance 1e-3}} {
+    return [expr {abs($value - $expected) <= $tolerance * max(abs($expected), 1e-30)}]
+}
+
+customMatch near {apply {{expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach e $expected a $actual {
+        if {![near $a $e]} {
+            return 0
+        }
+    }
+    return 1
+}}}
+
+# Reading records
+
+test read-1 {a good record has every column and row} -body {
+    set record [case good.rec]
+    list [llength [dict keys $record]] [llength [dict get $record time]] \
+        [lindex [dict keys $record] 0] [lindex [dict keys $record] end]
+} -result {29 90 time i(vvref)}
+
+test read-2 {a missing file fails} -body {
+    measure::read_record [file join $root tests cases no_such.rec]
+} -returnCodes error -match glob -result {*does not exist*}
+
+test read-3 {an empty record fails} -body {
+    case empty.rec
+} -returnCodes error -match glob -result {*no rows*}
+
+test read-4 {a header without rows fails} -body {
+    case header_only.rec
+} -returnCodes error -match glob -result {*no rows*}
+
+test read-5 {a short row fails} -body {
+    case short_row.rec
+} -returnCodes error -match glob -result {*has 28 values, expected 29*}
+
+test read-6 {a non-numeric value fails} -body {
+    case bad_value.rec
+} -returnCodes error -match glob -result {*bad value '1.2x'*}
+
+test read-7 {nan fails} -body {
+    case nan_value.rec
+} -returnCodes error -match glob -result {*bad value 'nan'*}
+
+test read-8 {time stepping back fails} -body {
+    case time_back.rec
+} -returnCodes error -match glob -result {*steps back*}
+
+test read-9 {a missing column fails when asked for} -body {
+    measure::column [case good.rec] v(ctlp9)
+} -returnCodes error -match glob -result {*no column v(ctlp9)*}
+
+# Waveform access
+
+test value-1 {interpolation inside a clk edge} -body {
+    # clk rises from 0 at 4.95 ns to 1.2 V at 5.05 ns
+    list [measure::value_at [case good.rec] v(clk_pin) 5e-9] \
+        [measure::value_at [case good.rec] v(clk_pin) 5.025e-9]
+} -match near -result {0.6 0.9}
+
+test value-2 {a time outside the record fails} -body {
+    measure::value_at [case good.rec] v(clk_pin) 127e-9
+} -returnCodes error -match glob -result {*outside the record*}
+
+test crossings-1 {rising clk crossings at 5, 45, 85 and 125 ns} -body {
+    measure::crossings [case good.rec] v(clk_pin) 0.6 rise
+} -match near -result {5e-9 45e-9 85e-9 125e-9}
+
+test crossings-2 {falling clk crossings at 15, 55 and 95 ns} -body {
+    measure::crossings [case good.rec] v(clk_pin) 0.6 fall
+} -match near -result {15e-9 55e-9 95e-9}
+
+test crossings-3 {a crossing off the 50% point is interpolated} -body {
+    # 0.3 V is a quarter of the way up the 100 ps edge
+    lindex [measure::crossings [case good.rec] v(clk_pin) 0.3 rise] 1
+} -match near -result 44.975e-9
+
+test crossings-4 {a bad direction fails} -body {
+    measure::crossings [case good.rec] v(clk_pin) 0.6 up
+} -returnCodes error -match glob -result {*rise or fall*}
+
+test mean-1 {mean vref current over the measured span} -body {
+    measure::mean [case good.rec] i(vvref) 15e-9 125e-9
+} -match near -result -10e-6
+
+test mean-2 {mean straddling the dummy step} -body {
+    # 50 uA up to 15 ns (less the 1 ps step), then -10 uA
+    measure::mean [case good.rec] i(vvref) 5e-9 25e-9
+} -match near -result 20e-6
+
+test mean-3 {an empty interval fails} -body {
+    measure::mean [case good.rec] i(vvref) 20e-9 20e-9
+} -returnCodes error -match glob -result {*empty interval*}
+
+# Windows
+
+test windows-1 {windows run from clk falling to the next clk rising} -body {
+    concat {*}[measure::windows [case good.rec] 1.2 3]
+} -match near -result {15e-9 45e-9 55e-9 85e-9 95e-9 125e-9}
+
+test windows-2 {a wrong window count fails} -body {
+    measure::windows [case good.rec] 1.2 4
+} -returnCodes error -match glob -result {found 3 conversion windows, expected 4}
+
+test windows-3 {a record cut inside the last window has one window fewer} -body {
+    measure::windows [case truncated.rec] 1.2 3
+} -returnCodes error -match glob -result {found 2 conversion windows, expected 3}
+
+# Logic levels
+
+test logic-1 {levels against 0.3 and 0.7 vdd} -body {
+    list [measure::logic 0.35 1.2] [measure::logic 0.37 1.2] [measure::logic 0.83 1.2] \
+        [measure::logic 0.85 1.2]
+} -result {0 {} {} 1}
+
+test decision-1 {ctlp low is a 1, ctln low is a 0} -body {
+    list [measure::decision 0.0 1.2 1.2] [measure::decision 1.2 0.0 1.2] \
+        [measure::decision 1.2 1.2 1.2] [measure::decision 0.0 0.0 1.2] \
+        [measure::decision 0.0 0.6 1.2]
+} -result {1 0 {} {} {}}
+
+# Conversions
+
+proc summary {record count} {
+    set result {}
+    foreach conversion [measure::conversions $record 1.2 $count] {
+        lappend result [list [dict get $conversion code] [dict get $conversion bits] \
+            [format %.4f [expr {1e9 * [dict get $conversion slack]}]]]
+    }
+    return $result
+}
+
+test conversion-1 {codes, bits and slacks of clean conversions} -body {
+    summary [case good.rec] 3
+} -result {{165 8 10.0000} {60 8 25.0000} {129 8 5.0000}}
+
+test conversion-2 {the same with the smallest slack first} -body {
+    summary [case good_reversed.rec] 3
+} -result {{165 8 5.0000} {60 8 25.0000} {129 8 10.0000}}
+
+test conversion-3 {eoc time and latched decisions} -body {
+    set conversion [lindex [measure::conversions [case good.rec] 1.2 3] 0]
+    list [format %.4f [expr {1e9 * [dict get $conversion eoc]}]] \
+        [dict get $conversion decisions] [dict get $conversion latch_code]
+} -result {35.0000 {1 0 1 0 0 1 0 1} 165}
+
+test conversion-4 {a window without eoc has minus its length as slack} -body {
+    summary [case missing_eoc.rec] 3
+} -result {{165 8 10.0000} {165 8 -30.0000} {129 8 5.0000}}
+
+test conversion-5 {a conversion cut off by clk rising} -body {
+    set conversion [lindex [measure::conversions [case cutoff.rec] 1.2 3] 1]
+    list [dict get $conversion bits] [dict get $conversion decisions] \
+        [format %.4f [expr {1e9 * [dict get $conversion slack]}]] [dict get $conversion eoc]
+} -result {5 {0 0 1 1 1 {} {} {}} -30.0000 {}}
+
+test conversion-6 {pins that differ from the latches give a negative slack} -body {
+    set conversion [lindex [measure::conversions [case pin_mismatch.rec] 1.2 3] 2]
+    list [dict get $conversion code] [dict get $conversion latch_code] \
+        [format %.4f [expr {1e9 * [dict get $conversion slack]}]]
+} -result {128 129 -30.0000}
+
+test conversion-7 {a mid-level pin leaves no code and a negative slack} -body {
+    summary [case pin_midlevel.rec] 3
+} -result {{165 8 10.0000} {{} 8 -30.0000} {129 8 5.0000}}
+
+test conversion-8 {a mid-level latch output is unresolved} -body {
+    set conversion [lindex [measure::conversions [case latch_midlevel.rec] 1.2 3] 0]
+    list [dict get $conversion bits] [dict get $conversion latch_code] \
+        [format %.4f [expr {1e9 * [dict get $conversion slack]}]]
+} -result {7 {} -30.0000}
+
+test conversion-10 {latches are read before a reset that follows the edge closely} -body {
+    summary [case edge_reset.rec] 3
+} -result {{165 8 10.0000} {60 8 25.0000} {129 8 5.0000}}
+
+test conversion-9 {missing latch columns fail} -body {
+    set record [dict remove [case good.rec] v(xdut.xloop.ctln5)]
+    measure::conversions $record 1.2 3
+} -returnCodes error -match glob -result {*no column v(xdut.xloop.ctln5)*}
+
+# Worst of several
+
+test least-1 {smallest slack, smallest last} -body {
+    expr {1e9 * [measure::least [measure::conversions [case good.rec] 1.2 3] slack]}
+} -match near -result 5.0
+
+test least-2 {smallest slack, smallest first} -body {
+    expr {1e9 * [measure::least [measure::conversions [case good_reversed.rec] 1.2 3] slack]}
+} -match near -result 5.0
+
+test least-3 {a missing eoc sets the bench slack} -body {
+    expr {1e9 * [measure::least [measure::conversions [case missing_eoc.rec] 1.2 3] slack]}
+} -match near -result -30.0
+
+test least-4 {fewest bits in either order} -body {
+    list [measure::least {{bits 8} {bits 5}} bits] [measure::least {{bits 5} {bits 8}} bits]
+} -result {5 5}
+
+test least-5 {no conversions fails} -body {
+    measure::least {} slack
+} -returnCodes error -match glob -result {no conversions}
+
+# Fit
+
+test fit-1 {exact line} -body {
+    set fit [measure::fit {-2 -1 0 1 2} {108 118 128 138 148}]
+    list [dict get $fit slope] [dict get $fit intercept] [dict get $fit error]
+} -match near -result {10 128 0}
+
+test fit-2 {one code off by one} -body {
+    # codes 0 2 5 6 8 at levels 0 to 4: line 0.2 + 2x, worst residual 0.8
+    set fit [measure::fit {0 1 2 3 4} {0 2 5 6 8}]
+    list [dict get $fit slope] [dict get $fit intercept] [dict get $fit error]
+} -match near -result {2 0.2 0.8}
+
+test fit-3 {a code off at the end, in either order} -body {
+    # line 1.6x - 0.4, worst residual 0.8 at level 2
+    set a [dict get [measure::fit {0 1 2 3} {0 1 2 5}] error]
+    set b [dict get [measure::fit {3 2 1 0} {5 2 1 0}] error]
+    list $a $b
+} -match near -result {0.8 0.8}
+
+test fit-4 {a missing code fails} -body {
+    measure::fit {0 1 2} {0 {} 2}
+} -returnCodes error -match glob -result {*not a valid code*}
+
+test fit-5 {unequal lengths fail} -body {
+    measure::fit {0 1 2 3} {0 1 2}
+} -returnCodes error -match glob -result {*4 levels but 3 codes*}
+
+test fit-6 {equal levels fail} -body {
+    measure::fit {1 1 1} {0 1 2}
+} -returnCodes error -match glob -result {*all levels are equal*}
+
+# Power and idle current
+
+test power-1 {power over the measured windows} -body {
+    # vdd: 70 ns at 100 uA and 40 ns at 20 uA over 110 ns; vref: 10 uA
+    set record [case good.rec]
+    measure::power_mw $record 1.2 0.9 15e-9 125e-9
+} -match near -result [expr {1e3 * (1.2 * 7800e-15 / 110e-9 + 0.9 * 10e-6)}]
+
+test power-2 {power with one eoc missing} -body {
+    # vdd: 95 ns at 100 uA and 15 ns at 20 uA
+    set record [case missing_eoc.rec]
+    measure::power_mw $record 1.2 0.9 15e-9 125e-9
+} -match near -result [expr {1e3 * (1.2 * 9800e-15 / 110e-9 + 0.9 * 10e-6)}]
+
+test idle-1 {idle current after eoc} -body {
+    set record [case good.rec]
+    measure::idle_ua $record [measure::conversions $record 1.2 3]
+} -match near -result 20.0
+
+test idle-2 {windows without eoc are left out of the idle current} -body {
+    set record [case missing_eoc.rec]
+    measure::idle_ua $record [measure::conversions $record 1.2 3]
+} -match near -result 20.0
+
+test idle-3 {no eoc at all fails} -body {
+    set record [case good.rec]
+    measure::idle_ua $record {{eoc {} end 45e-9} {eoc {} end 85e-9}}
+} -returnCodes error -match glob -result {*no window has an eoc*}
+
+test idle-4 {a missing current column fails} -body {
+    set record [dict remove [case good.rec] i(vvdd)]
+    measure::power_mw $record 1.2 0.9 15e-9 125e-9
+} -returnCodes error -match glob -result {*no column i(vvdd)*}
+
+# Bisection
+
+proc step {threshold level} {
+    expr {$level > $threshold}
+}
+
+test bisect-1 {finds a threshold to the resolution} -body {
+    set found [measure::bisect {step 0.0123} -0.05 0.05 5e-6]
+    expr {abs($found - 0.0123) <= 5e-6}
+} -result 1
+
+test bisect-2 {finds a negative threshold} -body {
+    set found [measure::bisect {step -0.0071} -0.05 0.05 5e-6]
+    expr {abs($found + 0.0071) <= 5e-6}
+} -result 1
+
+test bisect-3 {a threshold below the interval fails} -body {
+    measure::bisect {step -0.1} -0.05 0.05 5e-6
+} -returnCodes error -match glob -result {*already 1 at the low end*}
+
+test bisect-4 {a threshold above the interval fails} -body {
+    measure::bisect {step 0.1} -0.05 0.05 5e-6
+} -returnCodes error -match glob -result {*still 0 at the high end*}
+
+test bisect-5 {a decision of the wrong sense fails} -body {
+    measure::bisect {apply {{level} {expr {$level < 0.01}}}} -0.05 0.05 5e-6
+} -returnCodes error -match glob -result {*already 1 at the low end*}
+
+test bisect-6 {a garbled decision fails} -body {
+    measure::bisect {apply {{level} {return ""}}} -0.05 0.05 5e-6
+} -returnCodes error -match glob -result {*not 0 or 1*}
+
+# Settling
+
+# Exponential approach with tau = 1 ns, sampled every 10 ps over 10 ns
+proc approach {sign} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set t [expr {$i * 10e-12}]
+        lappend times $t
+        lappend values [expr {$sign * (1.0 - exp(-$t / 1e-9))}]
+    }
+    return [dict create time $times v $values]
+}
+
+test settled-1 {a rising exponential settles to 1% at ln(100) tau} -body {
+    measure::settled [approach 1] v 0 10e-9 0.01
+} -match near -result 4.6052e-9
+
+test settled-2 {a falling one settles at the same time} -body {
+    measure::settled [approach -1] v 0 10e-9 0.01
+} -match near -result 4.6052e-9
+
+test settled-3 {a tolerance twice as wide settles ln(2) tau sooner} -body {
+    measure::settled [approach 1] v 0 10e-9 0.02
+} -match near -result 3.9120e-9
+
+test settled-4 {the last excursion counts, not the first entry} -body {
+    set record [dict create time {0 1e-9 2e-9 3e-9 4e-9 5e-9} v {0 1 1 1.5 1 1}]
+    measure::settled $record v 0 5e-9 0.1
+} -match near -result 3.8e-9
+
+test settled-5 {a column already settled gives the window start} -body {
+    set record [dict create time {0 1e-9 2e-9} v {1 1 1}]
+    measure::settled $record v 0.5e-9 2e-9 0.1
+} -match near -result 5e-10
+
+test settled-6 {a window that ends before it starts fails} -body {
+    measure::settled [approach 1] v 5e-9 4e-9 0.01
+} -returnCodes error -match glob -result {*ends before*}
+
+test settled-7 {a missing column fails} -body {
+    measure::settled [approach 1] w 0 10e-9 0.01
+} -returnCodes error -match glob -result {*w*}
+
+cleanupTests

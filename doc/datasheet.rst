@@ -46,9 +46,19 @@ The trim pins select the tap of the reset temporizer. Its delay sets the DAC set
 Design notes
 ------------
 
-The thesis's comparator noise control and its redundant steps are dropped, because at 8 bits the comparator noise and the DAC settling fit the budget without them. The reset loop differs from the thesis in one point: node A is pulled low by the enabled slice once its latch has resolved, not by valid directly, so a metastable decision always leaves the DAC its whole settling window. Every device was resized for 130 nm and 1.2 V.
+The thesis's comparator noise control and its redundant steps are dropped, because at 8 bits the comparator noise and the DAC settling fit the budget without them. The comparator's preamplifier tail is held one pair Vsg above the input during reset and kicked up by a small capacitor at release, so its pair starts with the same overdrive at the first decision (common mode 0.5 V) as at the last (about 0.07 V). The reset loop differs from the thesis in one point: node A is pulled low by the enabled slice once its latch has resolved, not by valid directly, so a metastable decision always leaves the DAC its whole settling window. Every device was resized for 130 nm and 1.2 V.
 
 Figures
 -------
 
 The measured figures, each with the corner and run that made it, are in the table of results in the README. Figures that miss their limit are listed in signoff/pending.
+
+.. figure:: plots/ramp_tt.png
+
+   Codes of the 17-conversion ramp at tt against the ideal mid-code line (ramp bench, `signoff sim signoff/umbra.toml ramp --corner tt --at fsample=25e6`, 2026-12-22).
+
+.. figure:: plots/cycle_tt.png
+
+   cmp_en and the top plate of the load array over the eight decisions of one conversion with 1 LSB at the comparator (bitcycle bench at tt, -40 C, 2026-12-22). Each release follows the DAC step's settling by about 0.2 ns.
+
+Both plots are drawn by doc/plots/plots.tcl from the records that those runs leave in build/.

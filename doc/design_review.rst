@@ -54,7 +54,7 @@ First review
      - With 2.1 fF units the top-plate parasitic is 9 to 13% of the array, the range shrinks below the ramp's ends and the end codes saturate.
      - serious
      - See case 5 below, which replaced this fix.
-     - The ramp's end codes, and the dac bench, which prints the top-plate parasitic with the sampler and comparator attached.
+     - The ramp's end codes, and row top_parasitic from the dac bench, which prints the parasitic on topp and topn with the sampler and comparator attached.
 
 Second review
 -------------
@@ -92,4 +92,4 @@ Second review
      - The top-plate parasitic shrinks the range to +/-0.857 V, so the specified full scale clips by about 6 LSB at its ends.
      - serious
      - Units of 20 fF, no dummy unit (the parasitic stands in for it), and the ramp runs over the full scale on the mid-code levels of codes 0, 17, ..., 255.
-     - The ramp's end codes and fit (codes 1 and 254 at the ends at tt, a gain of 0.997, so nothing clips), and the dac bench (a parasitic of 1.8 units, 36 fF, at tt).
+     - The ramp's end codes and fit (codes 0 and 255 at the ends and no code off the line at all three corners, so nothing clips), and row top_parasitic. Open: the parasitic is 2.01 units at tt and 2.20 at ff_hot against the 2 that keep the range within 1 LSB.

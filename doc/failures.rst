@@ -33,7 +33,7 @@ Offset at low common mode (open)
    1. First cut, and narrower or current-limited preamp tails, smaller cross-coupled devices and no inner-node resets: the latch input's share of the offset stayed at 0.6 to 0.8 of its own mismatch at cm 0.07, and the slower variants missed the 0.75 ns release-to-decision target at ss_cold.
    2. A PMOS-input StrongArm latch enabled a few gates after the preamp: the latch's tail kick threw dp and dn up by 0.35 V, a stronger preamp drove them to vdd before the latch acted, cancelling capacitors gave the wrong sign at cm 0.5, and the variant that decided correctly took 0.65 ns at tt (limit 0.45 ns) and found no flip in half of its offset samples.
 
-   3. A kicked preamp tail: during reset a weak pull-up holds the tail one pair Vsg above the input common mode, and at release a 38 fF cap_cmim lifts it by a fixed step, so the pair starts with a similar small overdrive at both common modes. The pair's wells moved to vdd, which keeps it saturated up to about 0.55 V at cm 0.07, and the latch inputs grew to 6 um / 0.3 um, which were the largest remaining term. This brought the offset to 5.03 mV at tt and 5.48 mV at ff_hot at cm 0.07 (4.47 mV at ss_cold) and 2.1 to 3.8 mV at cm 0.5, within the speed targets (0.65 ns at ss_cold). Along the way a 38 fF kick with the wells on the tail drove dp and dn into triode, a kick without a tail switch ran out of charge once the larger latch inputs loaded dp and dn (0.53 to 0.71 ns), and the larger input junctions slowed the reset to 0.25 ns at ss_cold until the inner resets were widened to 1 um.
+   3. A kicked preamp tail: during reset a weak pull-up holds the tail one pair Vsg above the input common mode, and at release a 38 fF cap_cmim lifts it by a fixed step, so the pair starts with a similar small overdrive at both common modes. The pair's wells moved to vdd, which keeps it saturated up to about 0.55 V at cm 0.07, and the latch inputs grew to 6 um / 0.3 um, which were the largest remaining term. This brought the offset at cm 0.07 to 5.03 mV at tt (30 samples with reltol 1e-4, and 5.003 mV in the sign-off run with reltol 1e-3), 5.48 mV at ff_hot and 4.47 mV at ss_cold (10 samples each), and to 2.1 to 3.8 mV at cm 0.5, within the speed targets (0.65 ns at ss_cold). Along the way a 38 fF kick with the wells on the tail drove dp and dn into triode, a kick without a tail switch ran out of charge once the larger latch inputs loaded dp and dn (0.53 to 0.71 ns), and the larger input junctions slowed the reset to 0.25 ns at ss_cold until the inner resets were widened to 1 um.
 
    The third design is used. It still misses 5 mV at cm 0.07 at tt and ff_hot, and its pull-up raises the reset-state input capacitance from 11.8 to 18.7 fF, which is why the top-plate parasitic grew past two units.
 

@@ -18,11 +18,27 @@ The input is tracked while clk is high and sampled on its falling edge. Eight de
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, simulated by `signoff sim signoff/umbra.toml BENCH --corner CORNER` on 2026-12-22. The specification's limit is given where it sets one.
+Every figure below comes from one `signoff run signoff/umbra.toml` on the schematic, with junction areas and estimated wire loads, made on 2026-12-22 by .ci/run in a clean clone of this repository (22 minutes on 8 cores, 128 CPU minutes). Transients use ngspice with KLU and reltol 1e-3, and mismatch rows use fixed seeds. A limit is the specification's unless the row is marked as our own, and those rows guard the design review's findings.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| ramp fit error, 17 conversions over +/-0.9 V | at most 1 LSB | 0 | 0 | 0 |
+| ramp eoc slack to the window's end | at least 0 ns | 17.4 | 11.1 | 20.2 |
+| eoc slack 50 uV above the MSB and 128/129 thresholds | at least 0 ns | 17.3 | 10.4 | 20.2 |
+| bit cycle at 1 LSB, -40 C / 125 C (schematic, not yet extracted) | at most 3.4 ns | 1.58 / 1.76 | 2.65 / 2.67 | 1.10 / 1.28 |
+| bits resolved, 20 samples at -40 C and at 125 C | at least 8 | | 8 | |
+| comparator offset sigma, cm 0.5 / cm 0.07, 30 samples | at most 5 mV | 3.39 / 5.003 (missed) | | |
+| power from vdd and vref at 25 MS/s | at most 0.6 mW | 0.318 | | |
+| 40 MS/s ramp: eoc slack, fit error (stretch) | at least 0 ns, at most 1 LSB | 6.19, 0 | | |
+| codes 64 and 191 exact (our own) | 0 LSB | 0 | 0 | 0 |
+| reset window less MSB settling, -40 C / 125 C (our own) | at least 0 ns | 0.21 / 0.30 | 0.29 / 0.40 | 0.16 / 0.27 |
+| comparator release to decision at 1 LSB (our own) | at most 0.75 ns | 0.29 | 0.65 | 0.24 |
+| top-plate parasitic (our own) | at most 2 units | 2.01 (missed) | 1.87 | 2.20 (missed) |
+| sampler near-Nyquist error (our own) | at most 0.25 LSB | 0.015 | 0.019 | 0.003 |
+| sampler hold feedthrough (our own) | at most 0.1 LSB | 0.001 | under 0.001 | 0.053 |
+| sampler largest device voltage (our own) | at most 1.32 V | 1.38 (missed) | 1.41 (missed) | 1.51 (missed) |
 
-Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their figures.
+The ramp's power includes 39 uA of vdd current between eoc and the next rising clk edge at tt. The SNDR and model-agreement rows wait for the behavioural model. Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their figures.
 
 ## Use
 

@@ -55,7 +55,7 @@ xm32 b s vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * temporizer line, preset by cmp_en
 * Odd stages are NOR2(x, cmp_en), even stages NAND2(x, enb). A rising cmp_en
 * sets every stage within a gate delay; only its falling edge ripples down the
-* line. Long channels set the stage delay near 90 ps at tt.
+* line. Channels of 0.25 um set the stage delay near 60 ps at tt.
 xm33 x1_m cmp_en vdd vdd sg13_lv_pmos w=1u l=0.25u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm34 x1 cmp_en x1_m vdd sg13_lv_pmos w=1u l=0.25u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm35 x1 cmp_en vss vss sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u

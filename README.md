@@ -18,7 +18,7 @@ The input is tracked while clk is high and sampled on its falling edge. Eight de
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/umbra.toml` on the schematic, with junction areas and estimated wire loads, made on 2026-12-22 by .ci/run in a clean clone of this repository (22 minutes on 8 cores, 128 CPU minutes). Transients use ngspice with KLU and reltol 1e-3, and mismatch rows use fixed seeds. A limit is the specification's unless the row is marked as our own, and those rows guard the design review's findings.
+Every figure below comes from one `signoff run signoff/umbra.toml` on the schematic, with junction areas and estimated wire loads, made on 2026-12-22 by .ci/run in a clean clone of this repository (23.5 minutes on 8 cores, 141 CPU minutes; an earlier full run gave the same figures). Transients use ngspice with KLU and reltol 1e-3, and mismatch rows use fixed seeds. A limit is the specification's unless the row is marked as our own, and those rows guard the design review's findings.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

@@ -49,7 +49,7 @@ First review
      - The boosted gate reaches about 2.3 V at ff_hot, so a PMOS on it with its gate on vss sees more than its oxide allows.
      - moderate
      - The boosted PMOS has its well on the boosted node and its gate on the capacitor's bottom plate, and the discharge path has a protection device.
-     - Rows sampler_vgs, sampler_vgd and sampler_vds. Open: up to 1.49 V is seen, mostly from clock-edge overshoot and the protection device during discharge.
+     - Rows sampler_vgs, sampler_vgd and sampler_vds. Open: the sign-off run sees up to 1.51 V at ff_hot, from the local clkb delay stages kicked through the bottom-plate switch and from the protection device during discharge.
    * - R8
      - With 2.1 fF units the top-plate parasitic is 9 to 13% of the array, the range shrinks below the ramp's ends and the end codes saturate.
      - serious

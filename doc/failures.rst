@@ -62,7 +62,7 @@ Operating point with floating top plates
    With the top plates floating, the operating point fell back to the transient method and gate leakage pulled a top plate to 1.1 V. The sampler bench sets a 1e12 Ohm shunt option, which moves a held plate by under 1 uV a hold.
 
 Device voltages above 1.32 V (open)
-   Every sampler device should keep |Vgs|, |Vgd| and |Vds| within 1.32 V. The worst seen is 1.49 V at ss_cold (|Vds| of the protection device during discharge) and 1.52 V at ff_hot (the local clkb delay stages, kicked through the bottom-plate switch). The clock inputs also overshoot the rails by about 30 mV at ff_hot. Two recorded attempts did not fix it:
+   Every sampler device should keep |Vgs|, |Vgd| and |Vds| within 1.32 V. The worst seen with reltol 1e-4 is 1.49 V at ss_cold (|Vds| of the protection device during discharge) and 1.52 V at ff_hot (the local clkb delay stages, kicked through the bottom-plate switch). The sign-off run, at reltol 1e-3, gives 1.41 V and 1.51 V. The clock inputs also overshoot the rails by about 30 mV at ff_hot. Two recorded attempts did not fix it:
 
    1. First cut, tuned device by device: 1.36 V at ff_hot on the devices it checked.
    2. Four discharge schemes (a cross-coupled latch floating on the boost capacitor, the same with the bottom plate grounded at once, and two kick-capacitor variants): each either moved the floating latch as a whole (1.46 to 1.62 V) or pushed the turn-off past 220 ps at ss_cold (up to 790 ps).

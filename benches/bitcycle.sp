@@ -19,20 +19,20 @@ vinp inp_s 0 {cm+vdiff/2}
 vinn inn_s 0 {cm-vdiff/2}
 rinp inp_s topp 50
 rinn inn_s topn 50
-xarrayp topp vref vref vref vref vref vref vref dac
-xarrayn topn vref vref vref vref vref vref vref dac
+xarrayp topp vref vref vref vref vref vref vref umbra_dac
+xarrayn topn vref vref vref vref vref vref vref umbra_dac
 
 * core
-.include cells/dac_loop.sp
-xcomparator topp topn cmp_en cmpp cmpn vdd 0 comparator
-xreset cmpp cmpn startb finish 0 0 vdd 0 0 nodea cmp_en valid validb cmppb cmpnb vdd 0 reset_loop
+.include cells/umbra_dac_loop.sp
+xcomparator topp topn cmp_en cmpp cmpn vdd 0 umbra_comparator
+xreset cmpp cmpn startb finish 0 0 vdd 0 0 nodea cmp_en valid validb cmppb cmpnb vdd 0 umbra_reset_loop
 xloop clk valid validb cmppb cmpnb nodea track trackb startb finish
 + botp1 botp2 botp3 botp4 botp5 botp6 botp7 botn1 botn2 botn3 botn4 botn5 botn6 botn7
-+ d7 d6 d5 d4 d3 d2 d1 d0 eoc vref vdd 0 dac_loop
++ d7 d6 d5 d4 d3 d2 d1 d0 eoc vref vdd 0 umbra_dac_loop
 
 * the drivers switch their own arrays, whose tops are held only by leakage
-xloadp topl botp1 botp2 botp3 botp4 botp5 botp6 botp7 dac
-xloadn topr botn1 botn2 botn3 botn4 botn5 botn6 botn7 dac
+xloadp topl botp1 botp2 botp3 botp4 botp5 botp6 botp7 umbra_dac
+xloadn topr botn1 botn2 botn3 botn4 botn5 botn6 botn7 umbra_dac
 rholdp topl_b topl 1e9
 rholdn topr_b topr 1e9
 vholdp topl_b 0 0.5

@@ -12,15 +12,15 @@ xbufp cmp_en clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u p
 cwire_en cmp_en 0 3f
 
 * floating top plates, set by the bias network at the operating point
-xdacp topp vref vref vref vref vref vref vref dac
-xdacn topn vref vref vref vref vref vref vref dac
+xdacp topp vref vref vref vref vref vref vref umbra_dac
+xdacn topn vref vref vref vref vref vref vref umbra_dac
 rbiasp biasp topp 100k
 rbiasn biasn topn 100k
 
 * own supply source, for the energy
 vcomp supply 0 {vdd}
 rcomp supply vcomp 0.5
-xdut topp topn cmp_en cmpp cmpn vcomp 0 comparator
+xdut topp topn cmp_en cmpp cmpn vcomp 0 umbra_comparator
 
 * decision-latch gates, pass-gate drains and wire
 cloadp cmpp 0 15f
@@ -63,10 +63,10 @@ vcin1 cin1 0 dc {cmhigh} ac 1
 vcin2 cin2 0 dc {cmhigh} ac 1
 vcin3 cin3 0 dc {cmlow} ac 1
 vcin4 cin4 0 dc {cmlow} ac 1
-xcin1 cin1 cin_ref cin_low c1p c1n cin_supply 0 comparator
-xcin2 cin2 cin_ref cin_high c2p c2n cin_supply 0 comparator
-xcin3 cin3 cin_refl cin_low c3p c3n cin_supply 0 comparator
-xcin4 cin4 cin_refl cin_high c4p c4n cin_supply 0 comparator
+xcin1 cin1 cin_ref cin_low c1p c1n cin_supply 0 umbra_comparator
+xcin2 cin2 cin_ref cin_high c2p c2n cin_supply 0 umbra_comparator
+xcin3 cin3 cin_refl cin_low c3p c3n cin_supply 0 umbra_comparator
+xcin4 cin4 cin_refl cin_high c4p c4n cin_supply 0 umbra_comparator
 
 .control
 save en1 en2 en3 en4 p1 n1 p2 n2 p3 n3 p4 n4 vdd_src

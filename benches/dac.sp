@@ -12,17 +12,17 @@ vinn vinn 0 0.5
 * top plates driven at mid-range, capacitance from the AC current
 vprobep topp 0 dc 0.5 ac 1
 vproben topn 0 dc 0.5 ac 1
-xarrayp topp vref vref vref vref vref vref vref dac
-xarrayn topn vref vref vref vref vref vref vref dac
-xsamplep vinp topp vinn clk clkb vdd 0 sampler
-xsamplen vinn topn vinp clk clkb vdd 0 sampler
-xcomparator topp topn cmp_en cmpp cmpn vdd 0 comparator
+xarrayp topp vref vref vref vref vref vref vref umbra_dac
+xarrayn topn vref vref vref vref vref vref vref umbra_dac
+xsamplep vinp topp vinn clk clkb vdd 0 umbra_sampler
+xsamplen vinn topn vinp clk clkb vdd 0 umbra_sampler
+xcomparator topp topn cmp_en cmpp cmpn vdd 0 umbra_comparator
 cwiretp topp 0 6f
 cwiretn topn 0 6f
 
 * one unit alone, for the unit value at this corner
 vprobeu unit 0 dc 0.5 ac 1
-xunit unit vref dac_unit
+xunit unit vref umbra_dac_unit
 
 .control
 ac lin 1 1e6 1e6

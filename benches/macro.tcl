@@ -136,7 +136,7 @@ proc macro::deck {path levels args} {
     lappend lines ".include [file normalize ${-header}]"
     lappend lines ".param fsample=${-fsample}"
     lappend lines ".include [file normalize ${-netlist}]"
-    foreach parent {dac_loop umbra} {
+    foreach parent {umbra_dac_loop umbra} {
         lappend lines ".include [file normalize [file join $::macro::root cells $parent.sp]]"
     }
     lappend lines ""

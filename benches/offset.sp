@@ -23,10 +23,10 @@ vbiasp biasp 0 {cm+diff/2}
 vbiasn biasn 0 {cm-diff/2}
 rbiasp biasp topp 100k
 rbiasn biasn topn 100k
-xdacp topp vref vref vref vref vref vref vref dac
-xdacn topn vref vref vref vref vref vref vref dac
+xdacp topp vref vref vref vref vref vref vref umbra_dac
+xdacn topn vref vref vref vref vref vref vref umbra_dac
 
-xdut topp topn cmp_en cmpp cmpn vdd 0 comparator
+xdut topp topn cmp_en cmpp cmpn vdd 0 umbra_comparator
 
 * decision-latch gates, pass-gate drains and wire
 cloadp cmpp 0 15f

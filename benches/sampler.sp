@@ -35,13 +35,13 @@ vstepn sourcen sinen pulse({astep/2} {-astep/2} {tflip} 1n 1n {2/fsample-1n} 1)
 rsourcen sourcen inn 50
 
 * samplers, vcp carries the AC drive for Cp and is 0 V otherwise
-xsp inp topps inn clk clkb vdd 0 sampler
+xsp inp topps inn clk clkb vdd 0 umbra_sampler
 vcp topps topp dc 0 ac 0
-xsn inn topn inp clk clkb vdd 0 sampler
+xsn inn topn inp clk clkb vdd 0 umbra_sampler
 
 * DAC arrays with every bottom plate at vref
-xdacp topp vref vref vref vref vref vref vref dac
-xdacn topn vref vref vref vref vref vref vref dac
+xdacp topp vref vref vref vref vref vref vref umbra_dac
+xdacn topn vref vref vref vref vref vref vref umbra_dac
 
 * comparator input devices, 2 um2 of PMOS gate on each top plate
 xcompp vdd topp vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u

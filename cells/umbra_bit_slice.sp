@@ -1,5 +1,5 @@
-* bit_slice: shift flip-flop, enable, decision latch, DAC drivers, output flip-flop
-.subckt bit_slice pin pinb pout poutb valid validb startb cmppb cmpnb nodea ctlp ctln bitp bitn
+* umbra_bit_slice: shift flip-flop, enable, decision latch, DAC drivers, output flip-flop
+.subckt umbra_bit_slice pin pinb pout poutb valid validb startb cmppb cmpnb nodea ctlp ctln bitp bitn
 + botp botn eoc_clk eoc_clkb dout vref vdd vss
 
 * shift flip-flop, C2MOS, advances on the falling edge of valid
@@ -112,4 +112,4 @@ xm73 os eoc_clkb os_b vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.2
 xm74 os_b osb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xm75 dout os vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm76 dout os vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-.ends bit_slice
+.ends umbra_bit_slice

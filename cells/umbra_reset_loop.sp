@@ -1,5 +1,5 @@
-* reset_loop: NAND valid, node A with its ratioed pull-up and pull-downs, preset temporizer
-.subckt reset_loop cmpp cmpn startb finish trim0 trim1 trim2 trim3 trim4 nodea cmp_en valid validb cmppb cmpnb vdd vss
+* umbra_reset_loop: NAND valid, node A with its ratioed pull-up and pull-downs, preset temporizer
+.subckt umbra_reset_loop cmpp cmpn startb finish trim0 trim1 trim2 trim3 trim4 nodea cmp_en valid validb cmppb cmpnb vdd vss
 
 * valid = NAND(cmpp, cmpn), then two buffers onto the eight shift flip-flops
 * The NAND trips near vdd/2, so a metastable pair that sinks together still fires it.
@@ -116,4 +116,4 @@ xm87 x8 trim3 s vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.
 xm88 x8 trimb3 s vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xm89 trimb4 trim4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xm90 trimb4 trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-.ends reset_loop
+.ends umbra_reset_loop

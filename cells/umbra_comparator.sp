@@ -1,6 +1,6 @@
-* comparator: PMOS-input dynamic preamplifier with a kicked tail, into a StrongArm latch
+* umbra_comparator: PMOS-input dynamic preamplifier with a kicked tail, into a StrongArm latch
 
-.subckt comparator inp inn cmp_en cmpp cmpn vdd vss
+.subckt umbra_comparator inp inn cmp_en cmpp cmpn vdd vss
 
 * enable and kick inverters
 xmi_n enb cmp_en vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -44,4 +44,4 @@ xm10 cmpn cmp_en vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps
 xm11 cmpp cmp_en vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm12 xn cmp_en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm13 xp cmp_en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-.ends comparator
+.ends umbra_comparator

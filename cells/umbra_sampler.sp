@@ -1,6 +1,6 @@
-* sampler: bootstrapped NMOS track-and-hold switch, one side, with cross-coupled dummy
+* umbra_sampler: bootstrapped NMOS track-and-hold switch, one side, with cross-coupled dummy
 
-.subckt sampler vin top vinx clk clkb vdd vss
+.subckt umbra_sampler vin top vinx clk clkb vdd vss
 
 * Main switch at minimum length. Longer devices leak more here (reverse short-channel
 * effect), and 8 um keeps the ff_hot leakage inside the feedthrough budget.
@@ -40,4 +40,4 @@ xmd1n clkbn clkb vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u
 xmd2p clkbd clkbn vdd vdd sg13_lv_pmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmd2n clkbd clkbn vss vss sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-.ends sampler
+.ends umbra_sampler

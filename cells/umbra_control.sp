@@ -1,5 +1,5 @@
-* control: clock buffers, start and startb, end of conversion
-.subckt control clk bitp8 bitn8 track trackb start startb finish eoc_clk eoc_clkb eoc vdd vss
+* umbra_control: clock buffers, start and startb, end of conversion
+.subckt umbra_control clk bitp8 bitn8 track trackb start startb finish eoc_clk eoc_clkb eoc vdd vss
 
 * sampler clock
 xm1 clk1 clk vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -40,4 +40,4 @@ xm21 eoc_m eoc_clk vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u 
 xm22 eoc_m eoc_clk vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xm23 eoc eoc_m vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm24 eoc eoc_m vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-.ends control
+.ends umbra_control

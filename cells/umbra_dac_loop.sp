@@ -24,9 +24,17 @@ xslice7 p6 pb6 p7 pb7 valid validb startb cmppb cmpnb nodea ctlp7 ctln7 bitp7 bi
 xslice8 p7 pb7 p8 pb8 valid validb startb cmppb cmpnb nodea ctlp8 ctln8 bitp8 bitn8
 + botp8 botn8 eoc_clk eoc_clkb d0 vref vdd vss umbra_bit_slice
 
-* valid and validb run along all eight slices
+* valid, validb and node A run along all eight slices, and p from slice to slice
+cwirea nodea vss 12f
 cwirev valid vss 15f
 cwirevb validb vss 15f
 cwirecp cmppb vss 10f
 cwirecn cmpnb vss 10f
+cwirep1 p1 vss 4f
+cwirep2 p2 vss 4f
+cwirep3 p3 vss 4f
+cwirep4 p4 vss 4f
+cwirep5 p5 vss 4f
+cwirep6 p6 vss 4f
+cwirep7 p7 vss 4f
 .ends umbra_dac_loop

@@ -282,3 +282,14 @@ proc macro::simulate {settings name levels args} {
 proc macro::figure {name value} {
     puts "$name = $value"
 }
+
+# Runs a bench script at global level. An error ends it with one line on
+# stderr and exit status 1, instead of a Tcl stack trace.
+proc macro::bench {name script} {
+    try {
+        uplevel #0 $script
+    } on error message {
+        puts stderr "$name: $message"
+        exit 1
+    }
+}

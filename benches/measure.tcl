@@ -207,10 +207,11 @@ proc measure::decision {ctlp ctln vdd} {
 }
 
 # Everything measured in one window, as a dict:
-#   start end eoc slack code decisions bits latch_code
+#   start end eoc slack code decisions bits latch_code setup
 # eoc is "" when eoc never rose inside the window, code is "" when a pin is
 # mid-level, latch_code is "" when a latch is unresolved. slack is negative
 # (minus the window length) unless eoc rose and pins and latches agree.
+# setup is "" when eoc never rose or no pin crossed vdd/2 in the window.
 proc measure::conversion {record vdd window {names {}}} {
     set names [dict merge [default_names] $names]
     lassign $window start end
@@ -256,8 +257,27 @@ proc measure::conversion {record vdd window {names {}}} {
     } else {
         set slack [expr {$end - $eoc}]
     }
+
+    # Setup of the pins to eoc, from the last pin crossing in the window.
+    # A pin that crosses after eoc gives a negative setup.
+    set setup ""
+    if {$eoc ne ""} {
+        set last ""
+        foreach pin [dict get $names pins] {
+            foreach direction {rise fall} {
+                foreach t [crossings $record $pin [expr {$vdd / 2.0}] $direction] {
+                    if {$t > $start && $t <= $end && ($last eq "" || $t > $last)} {
+                        set last $t
+                    }
+                }
+            }
+        }
+        if {$last ne ""} {
+            set setup [expr {$eoc - $last}]
+        }
+    }
     return [dict create start $start end $end eoc $eoc slack $slack code $code \
-        decisions $decisions bits $bits latch_code $latch_code]
+        decisions $decisions bits $bits latch_code $latch_code setup $setup]
 }
 
 proc measure::default_names {} {
@@ -289,6 +309,22 @@ proc measure::least {conversions key} {
         if {$result eq "" || $value < $result} {
             set result $value
         }
+    }
+    return $result
+}
+
+# Smallest pin setup to eoc over the conversions whose pins moved; a list
+# in which no pin moved fails.
+proc measure::least_setup {conversions} {
+    set result ""
+    foreach conversion $conversions {
+        set value [dict get $conversion setup]
+        if {$value ne "" && ($result eq "" || $value < $result)} {
+            set result $value
+        }
+    }
+    if {$result eq ""} {
+        error "no conversion moved a pin before its eoc"
     }
     return $result
 }

@@ -218,6 +218,38 @@ test least-5 {no conversions fails} -body {
     measure::least {} slack
 } -returnCodes error -match glob -result {no conversions}
 
+# Pin setup to eoc
+
+proc setups {record} {
+    set result {}
+    foreach conversion [measure::conversions $record 1.2 3] {
+        lappend result [expr {1e9 * [dict get $conversion setup]}]
+    }
+    return $result
+}
+
+test setup-1 {setup of each conversion, one pin late} -body {
+    setups [case setup.rec]
+} -match near -result {0.3 0.5 -0.1}
+
+test setup-2 {least setup, late pin last} -body {
+    expr {1e9 * [measure::least_setup [measure::conversions [case setup.rec] 1.2 3]]}
+} -match near -result -0.1
+
+test setup-3 {least setup, late pin first} -body {
+    expr {1e9 * [measure::least_setup [measure::conversions [case setup_reversed.rec] 1.2 3]]}
+} -match near -result -0.1
+
+test setup-4 {a window without eoc has no setup and is left out} -body {
+    set conversions [measure::conversions [case missing_eoc.rec] 1.2 3]
+    list [dict get [lindex $conversions 1] setup] \
+        [format %.4f [expr {1e9 * [measure::least_setup $conversions]}]]
+} -result {{} 0.0000}
+
+test setup-5 {pins that never move leave no setup, which fails} -body {
+    measure::least_setup [measure::conversions [case setup_still.rec] 1.2 3]
+} -returnCodes error -match glob -result {no conversion moved a pin*}
+
 # Fit
 
 test fit-1 {exact line} -body {

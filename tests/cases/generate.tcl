@@ -53,7 +53,8 @@ proc clock_pwl {} {
 }
 
 # conversions: one dict a window with keys eoc (time or ""), code (the
-# pins after eoc), latches (8 decisions, 1, 0 or "" undecided), and optional
+# pins after eoc), latches (8 decisions, 1, 0 or "" undecided), optional
+# setup, the time the pins move before eoc (0 by default), and optional
 # midlevel {node volts} forced from 1 ns before the window end, and optional
 # reset, the latch reset time after the window end (0.2 ns by default).
 proc write_record {name comment conversions {vdd_dummy -1e-3}} {
@@ -73,9 +74,13 @@ proc write_record {name comment conversions {vdd_dummy -1e-3}} {
         }
         lappend eoc_steps [list $t 1] [list [expr {$end + 0.2e-9}] 0]
         set code [dict get $conversion code]
+        set moved $t
+        if {[dict exists $conversion setup]} {
+            set moved [expr {$t - [dict get $conversion setup]}]
+        }
         for {set bit 0} {$bit < 8} {incr bit} {
             set level [expr {($code >> (7 - $bit)) & 1}]
-            lset pin_steps $bit end+1 [list $t $level]
+            lset pin_steps $bit end+1 [list $moved $level]
         }
     }
     dict set columns v(eoc) [logic_pwl 0 $eoc_steps]
@@ -223,6 +228,20 @@ write_record latch_midlevel.rec "first conversion with ctln8 at 0.5 V" [list \
 # is 20% done 20 ps before it
 write_record edge_reset.rec "third conversion with latches reset 10 ps after clk rising" [list \
     [done 35e-9 165] [done 60e-9 60] [dict merge [done 120e-9 129] {reset 10e-12}]]
+
+# Pins move 0.3 ns, 0.5 ns and -0.1 ns (after) before eoc; 165 to 60 to 129
+write_record setup.rec "pins 0.3, 0.5 and -0.1 ns before eoc" [list \
+    [dict merge [done 35e-9 165] {setup 0.3e-9}] [dict merge [done 60e-9 60] {setup 0.5e-9}] \
+    [dict merge [done 120e-9 129] {setup -0.1e-9}]]
+
+# The same setups in the other order
+write_record setup_reversed.rec "pins -0.1, 0.5 and 0.3 ns before eoc" [list \
+    [dict merge [done 35e-9 165] {setup -0.1e-9}] [dict merge [done 60e-9 60] {setup 0.5e-9}] \
+    [dict merge [done 120e-9 129] {setup 0.3e-9}]]
+
+# Codes 0, 0, 0: no pin ever moves
+write_record setup_still.rec "three conversions of code 0, pins never move" [list \
+    [done 35e-9 0] [done 60e-9 0] [done 120e-9 0]]
 
 # Garbled copies of good.rec
 proc derive {name comment change} {

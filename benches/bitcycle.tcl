@@ -13,44 +13,18 @@ set vref $::env(SIGNOFF_VREF)
 set lsb [expr {2.0 * $vref / 256}]
 set half [expr {$vdd / 2}]
 
-# Releases and resets after clk falls, exactly eight of each
-proc edges {record half} {
-    set start [lindex [measure::crossings $record v(clk) $half fall] 0]
-    if {$start eq ""} {
-        error "clk never falls"
-    }
-    set rises {}
-    set falls {}
-    foreach t [measure::crossings $record v(cmp_en) $half rise] {
-        if {$t > $start} {
-            lappend rises $t
-        }
-    }
-    foreach t [measure::crossings $record v(cmp_en) $half fall] {
-        if {$t > [lindex $rises 0]} {
-            lappend falls $t
-        }
-    }
-    if {[llength $rises] != 8 || [llength $falls] != 8} {
-        error "expected 8 releases and 8 resets, found [llength $rises] and [llength $falls]"
-    }
-    return [list $rises $falls]
-}
-
 try {
     set cycle 0
     set shortest {}
     foreach count {1 64} {
         set record [measure::read_record [file join $::env(SIGNOFF_DIR) bitcycle_$count.txt]]
-        lassign [edges $record $half] rises falls
-        for {set k 0} {$k < 7} {incr k} {
-            set low [expr {[lindex $rises $k+1] - [lindex $falls $k]}]
-            if {$shortest eq "" || $low < $shortest} {
-                set shortest $low
-            }
-            if {$count == 1} {
-                set cycle [expr {max($cycle, [lindex $rises $k+1] - [lindex $rises $k])}]
-            }
+        set summary [measure::cycle_summary $record $half]
+        if {$shortest eq "" || [dict get $summary window] < $shortest} {
+            set shortest [dict get $summary window]
+        }
+        if {$count == 1} {
+            set cycle [dict get $summary cycle]
+            lassign [measure::releases $record $half 8] rises falls
         }
 
         # MSB step: from the first reset to the point where topl stays within
@@ -78,19 +52,7 @@ try {
         }
     }
 
-    # ngspice's analysis time of the two runs
-    set channel [open [file join $::env(SIGNOFF_DIR) run.log] r]
-    set log [read $channel]
-    close $channel
-    set cpu 0.0
-    set runs 0
-    foreach {match seconds} [regexp -all -inline {Total analysis time \(seconds\) = (\S+)} $log] {
-        set cpu [expr {$cpu + $seconds}]
-        incr runs
-    }
-    if {$runs != 2} {
-        error "run.log holds $runs analysis times, not 2"
-    }
+    set cpu [measure::analysis_seconds [file join $::env(SIGNOFF_DIR) run.log] 2]
 } on error message {
     puts stderr "bitcycle: $message"
     exit 1

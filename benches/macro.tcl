@@ -48,9 +48,9 @@ proc macro::level {code vref} {
 # clk crosses vdd/2 rising at rise, falling at rise + period/4. The dummy
 # cycle is the low time before the first rise and the track period after it;
 # measured window n (from 1) runs from falls(n) to ends(n).
-proc macro::timing {fsample count {dummy_low 5e-9}} {
-    if {$dummy_low < 5e-9} {
-        error "the dummy cycle needs clk low for at least 5 ns"
+proc macro::timing {fsample count {dummy_low 5e-9} {least_low 5e-9}} {
+    if {$dummy_low < $least_low} {
+        error "the dummy cycle needs clk low for at least [format %g [expr {$least_low * 1e9}]] ns"
     }
     set period [expr {1.0 / $fsample}]
     set high [expr {$period / 4}]
@@ -107,10 +107,12 @@ proc macro::vectors {} {
 #   -halt             {arm K}: after time arm, stop as soon as ctlpK or ctlnK
 #                     falls below 0.3 vdd
 #   -vdd              supply used for the halt level
+#   -powerup          1: vdd and vref rise from 0 V over the first 1 ns, and
+#                     clk may rise as early as 1 ns (no dummy cycle)
 # Returns the timing dict with the stop time added.
 proc macro::deck {path levels args} {
     set options [dict merge {-fsample 25e6 -trim 2 -step 50e-12 -record record.txt
-        -dummy_low 5e-9 -stop {} -halt {} -vdd 1.2} $args]
+        -dummy_low 5e-9 -stop {} -halt {} -vdd 1.2 -powerup 0} $args]
     foreach key {-header -netlist} {
         if {![dict exists $options $key]} {
             error "deck needs $key"
@@ -124,7 +126,8 @@ proc macro::deck {path levels args} {
         error "trim must be 0 to 4, not ${-trim}"
     }
 
-    set timing [timing ${-fsample} [llength $levels] ${-dummy_low}]
+    set timing [timing ${-fsample} [llength $levels] ${-dummy_low} \
+        [expr {${-powerup} ? 1e-9 : 5e-9}]]
     set stop ${-stop}
     if {$stop eq ""} {
         set stop [expr {[lindex [dict get $timing ends] end] + 0.5e-9}]
@@ -144,9 +147,17 @@ proc macro::deck {path levels args} {
         trim0 trim1 trim2 trim3 trim4 d7 d6 d5 d4 d3 d2 d1 d0 eoc umbra}]
     lappend lines ""
     lappend lines "* supplies"
-    lappend lines "vvdd vdd_src 0 {vdd}"
+    if {${-powerup}} {
+        lappend lines "vvdd vdd_src 0 pwl(0 0 1e-9 {vdd})"
+    } else {
+        lappend lines "vvdd vdd_src 0 {vdd}"
+    }
     lappend lines "rvdd vdd_src vdd_pin 0.5"
-    lappend lines "vvref vref_src 0 {vref}"
+    if {${-powerup}} {
+        lappend lines "vvref vref_src 0 pwl(0 0 1e-9 {vref})"
+    } else {
+        lappend lines "vvref vref_src 0 {vref}"
+    }
     lappend lines "rvref vref_src vref_pin 10"
     lappend lines ""
     lappend lines "* inputs, common mode 0.5 V"

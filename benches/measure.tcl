@@ -451,6 +451,95 @@ proc measure::bisect {decide low high resolution} {
     return [expr {($low + $high) / 2.0}]
 }
 
+# Comparator releases
+
+# Times cmp_en crosses half rising (releases) after the first clk fall,
+# and falling (resets) after the first release; count of each is required.
+proc measure::releases {record half count {clock v(clk)} {enable v(cmp_en)}} {
+    set start [lindex [crossings $record $clock $half fall] 0]
+    if {$start eq ""} {
+        error "clk never falls"
+    }
+    set rises {}
+    set falls {}
+    foreach t [crossings $record $enable $half rise] {
+        if {$t > $start} {
+            lappend rises $t
+        }
+    }
+    foreach t [crossings $record $enable $half fall] {
+        if {[llength $rises] && $t > [lindex $rises 0]} {
+            lappend falls $t
+        }
+    }
+    if {[llength $rises] != $count || [llength $falls] != $count} {
+        error "expected $count releases and $count resets, found [llength $rises] and [llength $falls]"
+    }
+    return [list $rises $falls]
+}
+
+# Longest release-to-release time (cycle), shortest reset (window) and the
+# time from the clk fall to eoc rising, for one conversion of eight
+# decisions. A missing release or eoc fails.
+proc measure::cycle_summary {record half {eoc v(eoc)}} {
+    lassign [releases $record $half 8] rises falls
+    set cycle 0.0
+    set window ""
+    for {set k 0} {$k < 7} {incr k} {
+        set cycle [expr {max($cycle, [lindex $rises $k+1] - [lindex $rises $k])}]
+        set low [expr {[lindex $rises $k+1] - [lindex $falls $k]}]
+        if {$window eq "" || $low < $window} {
+            set window $low
+        }
+    }
+    set start [lindex [crossings $record v(clk) $half fall] 0]
+    set done ""
+    foreach t [crossings $record $eoc $half rise] {
+        if {$t > $start} {
+            set done [expr {$t - $start}]
+            break
+        }
+    }
+    if {$done eq ""} {
+        error "eoc never rises after clk falls"
+    }
+    return [dict create cycle $cycle window $window eoc $done]
+}
+
+# Least growth between neighbours of a list ordered by trim step.
+proc measure::least_step {values} {
+    if {[llength $values] < 2} {
+        error "a step needs at least two values"
+    }
+    set result ""
+    foreach a [lrange $values 0 end-1] b [lrange $values 1 end] {
+        if {$result eq "" || $b - $a < $result} {
+            set result [expr {$b - $a}]
+        }
+    }
+    return $result
+}
+
+# Sum of ngspice's analysis times in a run log, which must hold count of them.
+proc measure::analysis_seconds {path count} {
+    if {![file isfile $path]} {
+        error "run log $path does not exist"
+    }
+    set channel [open $path r]
+    set log [read $channel]
+    close $channel
+    set total 0.0
+    set found 0
+    foreach {match seconds} [regexp -all -inline {Total analysis time \(seconds\) = (\S+)} $log] {
+        set total [expr {$total + $seconds}]
+        incr found
+    }
+    if {$found != $count} {
+        error "$path holds $found analysis times, not $count"
+    }
+    return $total
+}
+
 # Settling
 
 # Last time in [t0, t1] at which a column lies more than tolerance from its

@@ -63,6 +63,11 @@ test timing-3 {a dummy low under 5 ns fails} -body {
     macro::timing 25e6 3 4e-9
 } -returnCodes error -match glob -result {*at least 5 ns*}
 
+test timing-4 {a power-up run may rise clk after 1 ns} -body {
+    set timing [macro::timing 25e6 2 1e-9 1e-9]
+    concat [dict get $timing first_rise] [dict get $timing falls]
+} -match near -result {1e-9 11e-9 51e-9}
+
 # Deck
 
 test deck-1 {instance line with every port in order} -body {
@@ -78,6 +83,15 @@ test deck-3 {supplies through 0.5 and 10 Ohm} -body {
     set text [deck_text {0.1}]
     list [deck_line $text vvdd*] [deck_line $text rvdd*] [deck_line $text vvref*] [deck_line $text rvref*]
 } -result {{vvdd vdd_src 0 {vdd}} {rvdd vdd_src vdd_pin 0.5} {vvref vref_src 0 {vref}} {rvref vref_src vref_pin 10}}
+
+test deck-3a {supplies rise from 0 V over 1 ns at power-up, clk at 1 ns} -body {
+    set text [deck_text {0.1} -powerup 1 -dummy_low 1e-9]
+    list [deck_line $text vvdd*] [deck_line $text vvref*] [deck_line $text vclk*]
+} -result {{vvdd vdd_src 0 pwl(0 0 1e-9 {vdd})} {vvref vref_src 0 pwl(0 0 1e-9 {vref})} {vclk clk_src 0 pulse(0 {vdd} 9.5e-10 1e-10 1e-10 {0.25/fsample-1e-10} {1/fsample})}}
+
+test deck-3b {without power-up clk still needs 5 ns low first} -body {
+    deck_text {0.1} -dummy_low 1e-9
+} -returnCodes error -match glob -result {*at least 5 ns*}
 
 test deck-4 {inputs and clock through 50 Ohm} -body {
     set text [deck_text {0.1}]

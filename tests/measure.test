@@ -250,6 +250,111 @@ test setup-5 {pins that never move leave no setup, which fails} -body {
     measure::least_setup [measure::conversions [case setup_still.rec] 1.2 3]
 } -returnCodes error -match glob -result {no conversion moved a pin*}
 
+# Bit cycle
+
+# A record from piecewise-linear columns {t v t v ...}, sampled at every
+# breakpoint of any column, so interpolation gives the columns exactly.
+proc pwl_record {columns} {
+    set times {}
+    dict for {name points} $columns {
+        foreach {t v} $points {
+            lappend times $t
+        }
+    }
+    set record [dict create time [lsort -real -unique $times]]
+    dict for {name points} $columns {
+        set values {}
+        foreach t [dict get $record time] {
+            set value [lindex $points 1]
+            foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
+                if {$t >= $t0 && $t <= $t1} {
+                    set value [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+                    break
+                }
+                set value $v1
+            }
+            lappend values $value
+        }
+        dict set record $name $values
+    }
+    return $record
+}
+
+# Logic steps {time level ...} as 20 ps ramps centred on each time, 1.2 V.
+proc steps {initial args} {
+    set points [list 0 [expr {1.2 * $initial}]]
+    set level $initial
+    foreach {t new} $args {
+        lappend points [expr {$t - 10e-12}] [expr {1.2 * $level}] [expr {$t + 10e-12}] [expr {1.2 * $new}]
+        set level $new
+    }
+    lappend points 40e-9 [expr {1.2 * $level}]
+    return $points
+}
+
+# clk falls at 1 ns; releases at the given times, each reset after the
+# given delay; eoc rises at eoc unless it is "".
+proc cycle_record {rises delays eoc} {
+    set enable {}
+    foreach rise $rises delay $delays {
+        lappend enable $rise 1 [expr {$rise + $delay}] 0
+    }
+    set columns [dict create v(clk) [steps 1 1e-9 0] v(cmp_en) [steps 0 {*}$enable]]
+    dict set columns v(eoc) [expr {$eoc eq "" ? [steps 0] : [steps 0 $eoc 1]}]
+    return [pwl_record $columns]
+}
+
+proc cycle_ns {record} {
+    set summary [measure::cycle_summary $record 0.6]
+    list [format %.4f [expr {1e9 * [dict get $summary cycle]}]] \
+        [format %.4f [expr {1e9 * [dict get $summary window]}]] \
+        [format %.4f [expr {1e9 * [dict get $summary eoc]}]]
+}
+
+test cycle-1 {longest cycle late, shortest reset early} -body {
+    cycle_ns [cycle_record {1.5e-9 3.5e-9 5.5e-9 7.5e-9 9.5e-9 11.5e-9 13.5e-9 16e-9} \
+        {0.5e-9 0.9e-9 0.5e-9 0.5e-9 0.5e-9 0.5e-9 0.5e-9 0.5e-9} 17e-9]
+} -result {2.5000 1.1000 16.0000}
+
+test cycle-2 {longest cycle early, shortest reset late} -body {
+    cycle_ns [cycle_record {1.5e-9 4e-9 6e-9 8e-9 10e-9 12e-9 14e-9 16e-9} \
+        {0.5e-9 0.5e-9 0.5e-9 0.5e-9 0.5e-9 0.5e-9 0.9e-9 0.5e-9} 17e-9]
+} -result {2.5000 1.1000 16.0000}
+
+test cycle-3 {seven releases fail} -body {
+    cycle_ns [cycle_record {1.5e-9 3.5e-9 5.5e-9 7.5e-9 9.5e-9 11.5e-9 13.5e-9} \
+        {0.5e-9 0.5e-9 0.5e-9 0.5e-9 0.5e-9 0.5e-9 0.5e-9} 17e-9]
+} -returnCodes error -match glob -result {expected 8 releases and 8 resets, found 7 and 7}
+
+test cycle-4 {a conversion without eoc fails} -body {
+    cycle_ns [cycle_record {1.5e-9 3.5e-9 5.5e-9 7.5e-9 9.5e-9 11.5e-9 13.5e-9 16e-9} \
+        {0.5e-9 0.5e-9 0.5e-9 0.5e-9 0.5e-9 0.5e-9 0.5e-9 0.5e-9} ""]
+} -returnCodes error -result {eoc never rises after clk falls}
+
+test step-1 {least growth between trim codes} -body {
+    measure::least_step {0.5 0.6 0.64 0.8}
+} -match near -result 0.04
+
+test step-2 {a window that shrinks gives a negative step} -body {
+    measure::least_step {0.8 0.64 0.6 0.5}
+} -match near -result -0.16
+
+test step-3 {one value has no step} -body {
+    measure::least_step {0.5}
+} -returnCodes error -result {a step needs at least two values}
+
+test analysis-1 {analysis times of two runs} -body {
+    measure::analysis_seconds [file join $::root tests cases two_runs.log] 2
+} -match near -result 99.75
+
+test analysis-2 {a wrong count of runs fails} -body {
+    measure::analysis_seconds [file join $::root tests cases two_runs.log] 7
+} -returnCodes error -match glob -result {*holds 2 analysis times, not 7}
+
+test analysis-3 {a missing log fails} -body {
+    measure::analysis_seconds [file join $::root tests cases no_such.log] 2
+} -returnCodes error -match glob -result {run log * does not exist}
+
 # Fit
 
 test fit-1 {exact line} -body {

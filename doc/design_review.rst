@@ -93,3 +93,38 @@ Second review
      - serious
      - Units of 20 fF, no dummy unit (the parasitic stands in for it), and the ramp runs over the full scale on the mid-code levels of codes 0, 17, ..., 255.
      - The ramp's end codes and fit (codes 0 and 255 at the ends and no code off the line at all three corners, so nothing clips), and row top_parasitic. Open: the parasitic is 2.01 units at tt and 2.20 at ff_hot against the 2 that keep the range within 1 LSB.
+
+Review of the first landing
+---------------------------
+
+The landed circuit was read cell by cell and its benches were rerun. Each case below was shown by a short simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With 20 fF pin loads and codes 255, 0, 255, the data pins crossed 50% after eoc rose (88 ps at tt, 160 ps at ss_cold, 55 ps at ff_hot), so a receiver clocked on eoc took the previous code.
+     - serious
+     - eoc runs through six more slow stages than the flip-flops' clock, so the pins lead it at every corner.
+     - Row eoc_setup (ramp bench, at least 0.1 ns at every corner). The msb bench prints the same figure.
+   * - C2
+     - reset_loop had no pass gate from the stage-10 tap, so with trim4 high, or with no trim bit set, the tap node floated and a conversion could stall.
+     - serious
+     - The fifth tap is wired, and a word with no bit set selects the default tap (trim2). Two bits set put two taps on the tap node, which agree once the later one has rippled.
+     - Rows trim_step and trim_eoc (trim bench over the five one-hot words, the empty word and trim0 with trim4, at every corner).
+   * - C3
+     - The offset moved with the common mode (paired sigma 1.9 mV at tt between cm 0.5 and 0.057 V), a DNL error that no row saw, and the low point was set at 0.07 V.
+     - serious
+     - The offset row runs at cm 0.5 and 0.057 V at every corner, and the offset bench prints both offsets of each sample for the model. The comparator was redesigned for a smaller offset and shift.
+     - Row offset; the offset bench's offset_shift_mv. The model's dnl and sndr rows come with the model.
+   * - C4
+     - The comparator tail was kicked above vdd (56 mV at tt, 129 mV at ss_cold), and the tail switch saw 1.32 V at ff_hot.
+     - moderate
+     - The redesigned comparator has no kicked tail.
+     - Row comparator_voltage (cmpdelay bench, largest device voltage at most 1.32 V).

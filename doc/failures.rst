@@ -18,6 +18,15 @@ Bit cycle cut short at ss_cold
 MSB settling measured on the wrong edge
    The first bitcycle measurement took bit 2's switching as the first time botp2 left vref after the MSB step. The MSB step itself kicks botp2 down to about 0.5 V through the array, so the settling time read 1.5 ns. Bit 2 is now taken to switch when botp2 leaves vref by 1% after the next release, which gives 0.67 ns at tt, -40 C.
 
+Tap node left floating
+   The first reset_loop had pass gates on the taps of stages 2, 4, 6 and 8 only, so trim4 selected nothing, and a word with no bit set left the tap node s floating, which can stall a conversion. The stage-10 gate was added, and a NOR of the other four trim bits now turns on the default tap (trim2) as well. The trim bench runs every one-hot word, the empty word and trim0 with trim4 at every corner, and the reset window grows by 80 ps or more a step at tt.
+
+Output pins
+-----------
+
+Data pins after eoc
+   eoc was two inverters after the output flip-flops' clock, while a pin moves through a pass gate and an inverter into its 20 fF load, so the pins crossed 50% up to 160 ps after eoc rose (ss_cold). eoc now runs through six more inverters with 0.25 um channels, which track the pins over the corners. The msb bench gives 0.27, 0.31 and 0.26 ns of setup at tt, ss_cold and ff_hot on the schematic, against the 0.1 ns that the eoc_setup row asks for.
+
 Comparator
 ----------
 

@@ -3,7 +3,7 @@
 CONFIG := signoff/umbra.toml
 CORNER ?= tt
 
-.PHONY: ramp meta test tcltest signoff pending clean
+.PHONY: ramp meta test tcltest signoff pending clean layout
 
 ramp:
 	signoff sim $(CONFIG) ramp --corner $(CORNER) --at fsample=25e6
@@ -27,6 +27,19 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# drawn cells into build/layout; Magic exits 0 even when a script fails
+layout:
+	@mkdir -p build/layout
+	@for script in layout/*.tcl; do \
+	  cell=$$(basename $$script .tcl); \
+	  echo "== magic $$script"; \
+	  magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	    $$script < /dev/null > build/layout/$$cell.log 2>&1 || exit 1; \
+	  if grep -q "^Error" build/layout/$$cell.log || [ ! -s build/layout/$$cell.gds ]; then \
+	    grep -A3 "^Error" build/layout/$$cell.log; echo "no build/layout/$$cell.gds"; exit 1; \
+	  fi; \
+	done
 
 clean:
 	rm -rf build

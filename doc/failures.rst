@@ -68,3 +68,12 @@ Device voltages above 1.32 V (open)
    2. Four discharge schemes (a cross-coupled latch floating on the boost capacitor, the same with the bottom plate grounded at once, and two kick-capacitor variants): each either moved the floating latch as a whole (1.46 to 1.62 V) or pushed the turn-off past 220 ps at ss_cold (up to 790 ps).
 
    The first cut is kept because it meets tracking, turn-off and feedthrough.
+
+Layout
+------
+
+Devices half a micron off their straps
+   The first umbra_bit_slice build had 15 floating gate contacts (M1.d, Metal1 area under 0.09 um2), nine NWell notches (NW.b) and every port shorted to pin in LVS. The script set a device's origin from its finger width as `$w / $nf / 2`, which Tcl evaluates in integers when w is written as 1 or 3, so those devices sat 0.5 um below the row. The width is now taken as a double.
+
+Extracted latch twice as slow as its schematic
+   With one channel track for each of the 47 nets, the channel was 21 um high and every terminal reached it through a long strap. ctlp carried 24 fF and bitp 35 fF of wiring, and the slice_resolve time at ss_cold was 1.16 ns against 0.45 ns on the schematic. Nets that lie side by side now share a track (seven tracks in all), and each group of devices starts level in both rows, which brought the wiring on ctlp to 12 fF, the area from 2080 to 829 um2 and the resolve time to 0.60 ns.

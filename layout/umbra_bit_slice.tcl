@@ -289,7 +289,7 @@ foreach net $ports {
     incr index
 }
 
-writeall force $cell {*}$devices
+writeall force $cell {*}[lsort -unique $devices]
 gds write $cell.gds
 file rename -force $cell.gds ../$cell.gds
 quit -noprompt

@@ -1,0 +1,339 @@
+# umbra_reset_loop: a PMOS row over a channel of Metal3 tracks over an NMOS row
+
+set cell umbra_reset_loop
+set ports {cmpp cmpn startb finish trim0 trim1 trim2 trim3 trim4 nodea cmp_en valid validb
+    cmppb cmpnb vdd vss}
+
+# channel tracks, top to bottom, each shared by nets that lie side by side
+set tracks {
+    {validx cmpnb nodea b_m none_a none_c sel2b_m x1_m x2 trimb1 x7_m x9_m}
+    {valid cmppb run_m pull enb}
+    {none_b trim4}
+    {trim1 x5_m trimb3 trimb4}
+    {x1 trimb0 x4 x6 x8 x10}
+    {validb startb finish b s}
+    {trim2}
+    {sel2b}
+    {cmpp run cmp_en}
+    {trim0 x3 x5 x7 x9}
+    {trim3}
+    {sel2}
+    {x2_m x3_m x4_m x6_m}
+    {valid_s cmpn stop pull_s none x8_m x10_m}
+}
+
+# rows
+set row_p 0.0
+set rail_p 2.6
+set track_top -0.7
+set track_pitch 0.44
+set row_n [expr {$track_top - $track_pitch * ([llength $tracks] - 1) - 0.75}]
+set rail_n [expr {$row_n - 2.6}]
+set cursor(p) 0.0
+set cursor(n) 0.0
+
+set out build/layout/$cell
+file mkdir $out
+foreach old [glob -nocomplain $out/*.mag build/layout/$cell.gds] {file delete $old}
+cd $out
+load $cell
+box values 0 0 0 0
+
+proc um {v} {format %.3fum $v}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc cut {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc track_y {net} {
+    set index 0
+    foreach track $::tracks {
+        if {$net in $track} {return [expr {$::track_top - $::track_pitch * $index}]}
+        incr index
+    }
+    error "net $net has no track"
+}
+
+# PMOS terminals come down to their track on Metal2 and NMOS terminals come up on
+# Metal4, so straps from the two rows can share an x without meeting.
+
+# PMOS terminal: Metal2 strap down to the track, or Metal1 up to the vdd rail
+proc drop_p {x y net} {
+    if {$net eq "vdd"} {
+        rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $::rail_p
+        return
+    }
+    set ty [track_y $net]
+    rect metal2 [expr {$x - 0.11}] [expr {$ty - 0.15}] [expr {$x + 0.11}] [expr {$y + 0.15}]
+    cut via1 $x $y
+    cut via2 $x $ty
+    lappend ::taps($net) $x
+}
+
+# NMOS terminal: stacked vias and a Metal4 strap up to the track, or Metal1 down to vss
+proc drop_n {x y net} {
+    if {$net eq "vss"} {
+        rect metal1 [expr {$x - 0.13}] $::rail_n [expr {$x + 0.13}] $y
+        return
+    }
+    set ty [track_y $net]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.45}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+    rect metal3 [expr {$x - 0.13}] [expr {$y - 0.45}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+    rect metal4 [expr {$x - 0.11}] [expr {$y - 0.15}] [expr {$x + 0.11}] [expr {$ty + 0.15}]
+    cut via1 $x $y
+    cut via2 $x $y
+    cut via3 $x $y
+    cut via3 $x $ty
+    lappend ::taps($net) $x
+}
+
+# One transistor of total width w in nf fingers. Even stripes are the drain,
+# odd ones the source; the gate contacts face the channel and are joined on
+# Metal1 out to a column right of the device.
+proc mos {name kind w l nf drain gate source} {
+    set fw [expr {double($w) / $nf}]
+    set pitch [expr {$l + 0.38}]
+    set x0 $::cursor($kind)
+    if {$kind eq "p"} {
+        set dev [magic::gencell_makecell sg13g2::sg13_lv_pmos w $fw l $l nf $nf \
+            topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 guard 0]
+        set oy [expr {$::row_p + $fw / 2 - 0.095}]
+        set gy [expr {$::row_p - 0.22}]
+    } else {
+        set dev [magic::gencell_makecell sg13g2::sg13_lv_nmos w $fw l $l nf $nf \
+            topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 guard 0]
+        set oy [expr {$::row_n - $fw / 2 + 0.095}]
+        set gy [expr {$::row_n + 0.22}]
+    }
+    lappend ::devices $dev
+    box values 0 0 0 0
+    getcell $dev child 0 0 parent [um [expr {$x0 + $nf * $pitch / 2}]] [um $oy]
+    identify $name
+
+    set reach [expr {max($fw - 0.07, 0.40)}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$x0 + $k * $pitch}]
+        set net [expr {$k % 2 ? $source : $drain}]
+        if {$kind eq "p"} {
+            rect metal1 [expr {$x - 0.13}] [expr {$::row_p + 0.05}] [expr {$x + 0.13}] [expr {$::row_p + $reach}]
+            drop_p $x [expr {$::row_p + 0.2}] $net
+        } else {
+            rect metal1 [expr {$x - 0.13}] [expr {$::row_n - $reach}] [expr {$x + 0.13}] [expr {$::row_n - 0.05}]
+            drop_n $x [expr {$::row_n - 0.2}] $net
+        }
+    }
+
+    set xg [expr {$x0 + $nf * $pitch + 0.51}]
+    rect metal1 [expr {$x0 + $pitch / 2 - 0.13}] [expr {$gy - 0.08}] [expr {$xg + 0.15}] [expr {$gy + 0.08}]
+    rect metal1 [expr {$xg - 0.15}] [expr {$gy - 0.105}] [expr {$xg + 0.15}] [expr {$gy + 0.105}]
+    if {$kind eq "p"} {
+        drop_p $xg $gy $gate
+    } else {
+        drop_n $xg $gy $gate
+    }
+    set ::cursor($kind) [expr {$xg + 0.51}]
+}
+
+# Groups start level in both rows, so each group's PMOS sit over its NMOS.
+proc group {} {
+    set x [expr {max($::cursor(p), $::cursor(n))}]
+    set ::cursor(p) $x
+    set ::cursor(n) $x
+}
+
+# valid NAND and buffers
+group
+mos xm1   p 1    0.13 1  validx  cmpp    vdd
+mos xm2   p 1    0.13 1  validx  cmpn    vdd
+mos xm3   n 1    0.13 1  validx  cmpp    valid_s
+mos xm4   n 1    0.13 1  valid_s cmpn    vss
+mos xm5   p 3    0.13 2  validb  validx  vdd
+mos xm6   n 1.5  0.13 1  validb  validx  vss
+mos xm7   p 3    0.13 2  valid   validb  vdd
+mos xm8   n 1.5  0.13 1  valid   validb  vss
+
+# comparator output inverters
+group
+mos xm9   p 4    0.13 2  cmppb   cmpp    vdd
+mos xm10  n 2    0.13 1  cmppb   cmpp    vss
+mos xm11  p 4    0.13 2  cmpnb   cmpn    vdd
+mos xm12  n 2    0.13 1  cmpnb   cmpn    vss
+
+# run and stop
+group
+mos xm13  p 1    0.13 1  run_m   startb  vdd
+mos xm14  p 1    0.13 1  run     finish  run_m
+mos xm15  n 0.5  0.13 1  run     startb  vss
+mos xm16  n 0.5  0.13 1  run     finish  vss
+mos xm17  p 1    0.13 1  stop    run     vdd
+mos xm18  n 0.5  0.13 1  stop    run     vss
+
+# node A pull-up and stop device
+group
+mos xm19  p 4    0.13 2  nodea   pull    vdd
+mos xm20  n 2    0.13 1  nodea   stop    vss
+
+# pull NAND
+group
+mos xm21  p 1    0.13 1  pull    run     vdd
+mos xm22  p 1    0.13 1  pull    b       vdd
+mos xm23  n 2    0.13 1  pull    b       pull_s
+mos xm24  n 2    0.13 1  pull_s  run     vss
+
+# cmp_en buffer
+group
+mos xm25  p 3    0.13 2  enb     nodea   vdd
+mos xm26  n 1.5  0.13 1  enb     nodea   vss
+mos xm27  p 8    0.13 4  cmp_en  enb     vdd
+mos xm28  n 4    0.13 2  cmp_en  enb     vss
+
+# b NOR
+group
+mos xm29  p 2    0.13 1  b_m     cmp_en  vdd
+mos xm30  p 2    0.13 1  b       s       b_m
+mos xm31  n 0.5  0.13 1  b       cmp_en  vss
+mos xm32  n 0.5  0.13 1  b       s       vss
+
+# trim decode, none and sel2
+group
+mos xm93  p 0.6  0.13 1  none_a  trim0   vdd
+mos xm94  p 0.6  0.13 1  none_b  trim1   none_a
+mos xm95  p 0.6  0.13 1  none_c  trim3   none_b
+mos xm96  p 0.6  0.13 1  none    trim4   none_c
+mos xm97  n 0.3  0.13 1  none    trim0   vss
+mos xm98  n 0.3  0.13 1  none    trim1   vss
+mos xm99  n 0.3  0.13 1  none    trim3   vss
+mos xm100 n 0.3  0.13 1  none    trim4   vss
+mos xm101 p 0.6  0.13 1  sel2b_m trim2   vdd
+mos xm102 p 0.6  0.13 1  sel2b   none    sel2b_m
+mos xm103 p 0.3  0.13 1  sel2    sel2b   vdd
+mos xm104 n 0.3  0.13 1  sel2    sel2b   vss
+
+# temporizer stages 1 and 2, tap 0
+group
+mos xm33  p 1    0.25 1  x1_m    cmp_en  vdd
+mos xm34  p 1    0.25 1  x1      cmp_en  x1_m
+mos xm35  n 0.3  0.25 1  x1      cmp_en  vss
+mos xm36  n 0.3  0.13 1  x1      cmp_en  vss
+mos xm37  p 0.5  0.25 1  x2      x1      vdd
+mos xm38  p 0.5  0.13 1  x2      enb     vdd
+mos xm39  n 0.6  0.25 1  x2      x1      x2_m
+mos xm40  n 0.6  0.13 1  x2_m    enb     vss
+mos xm73  p 0.3  0.13 1  trimb0  trim0   vdd
+mos xm74  n 0.3  0.13 1  trimb0  trim0   vss
+mos xm75  n 0.5  0.13 1  x2      trim0   s
+mos xm76  p 0.5  0.13 1  x2      trimb0  s
+
+# stages 3 and 4, tap 1
+group
+mos xm41  p 1    0.25 1  x3_m    x2      vdd
+mos xm42  p 1    0.25 1  x3      cmp_en  x3_m
+mos xm43  n 0.3  0.25 1  x3      x2      vss
+mos xm44  n 0.3  0.13 1  x3      cmp_en  vss
+mos xm45  p 0.5  0.25 1  x4      x3      vdd
+mos xm46  p 0.5  0.13 1  x4      enb     vdd
+mos xm47  n 0.6  0.25 1  x4      x3      x4_m
+mos xm48  n 0.6  0.13 1  x4_m    enb     vss
+mos xm77  p 0.3  0.13 1  trimb1  trim1   vdd
+mos xm78  n 0.3  0.13 1  trimb1  trim1   vss
+mos xm79  n 0.5  0.13 1  x4      trim1   s
+mos xm80  p 0.5  0.13 1  x4      trimb1  s
+
+# stages 5 and 6, default tap
+group
+mos xm49  p 1    0.25 1  x5_m    x4      vdd
+mos xm50  p 1    0.25 1  x5      cmp_en  x5_m
+mos xm51  n 0.3  0.25 1  x5      x4      vss
+mos xm52  n 0.3  0.13 1  x5      cmp_en  vss
+mos xm53  p 0.5  0.25 1  x6      x5      vdd
+mos xm54  p 0.5  0.13 1  x6      enb     vdd
+mos xm55  n 0.6  0.25 1  x6      x5      x6_m
+mos xm56  n 0.6  0.13 1  x6_m    enb     vss
+mos xm81  n 0.3  0.13 1  sel2b   trim2   vss
+mos xm82  n 0.3  0.13 1  sel2b   none    vss
+mos xm83  n 0.5  0.13 1  x6      sel2    s
+mos xm84  p 0.5  0.13 1  x6      sel2b   s
+
+# stages 7 and 8, tap 3
+group
+mos xm57  p 1    0.25 1  x7_m    x6      vdd
+mos xm58  p 1    0.25 1  x7      cmp_en  x7_m
+mos xm59  n 0.3  0.25 1  x7      x6      vss
+mos xm60  n 0.3  0.13 1  x7      cmp_en  vss
+mos xm61  p 0.5  0.25 1  x8      x7      vdd
+mos xm62  p 0.5  0.13 1  x8      enb     vdd
+mos xm63  n 0.6  0.25 1  x8      x7      x8_m
+mos xm64  n 0.6  0.13 1  x8_m    enb     vss
+mos xm85  p 0.3  0.13 1  trimb3  trim3   vdd
+mos xm86  n 0.3  0.13 1  trimb3  trim3   vss
+mos xm87  n 0.5  0.13 1  x8      trim3   s
+mos xm88  p 0.5  0.13 1  x8      trimb3  s
+
+# stages 9 and 10, tap 4
+group
+mos xm65  p 1    0.25 1  x9_m    x8      vdd
+mos xm66  p 1    0.25 1  x9      cmp_en  x9_m
+mos xm67  n 0.3  0.25 1  x9      x8      vss
+mos xm68  n 0.3  0.13 1  x9      cmp_en  vss
+mos xm69  p 0.5  0.25 1  x10     x9      vdd
+mos xm70  p 0.5  0.13 1  x10     enb     vdd
+mos xm71  n 0.6  0.25 1  x10     x9      x10_m
+mos xm72  n 0.6  0.13 1  x10_m   enb     vss
+mos xm89  p 0.3  0.13 1  trimb4  trim4   vdd
+mos xm90  n 0.3  0.13 1  trimb4  trim4   vss
+mos xm91  n 0.5  0.13 1  x10     trim4   s
+mos xm92  p 0.5  0.13 1  x10     trimb4  s
+
+# tracks
+foreach track $tracks {
+    set end -100.0
+    foreach net $track {
+        if {![info exists taps($net)]} {error "track $net is never used"}
+        set xs [lsort -real $taps($net)]
+        set x1 [expr {[lindex $xs 0] - 0.15}]
+        set x2 [expr {max([lindex $xs end] + 0.15, $x1 + 0.7)}]
+        if {$x1 < $end + 0.25} {error "$net runs into its neighbour on the track"}
+        set end $x2
+        set ty [track_y $net]
+        rect metal3 $x1 [expr {$ty - 0.11}] $x2 [expr {$ty + 0.11}]
+        set left($net) [expr {$x1 + 0.025}]
+    }
+}
+
+# NWell with its tap and vdd rail
+set right [expr {max($cursor(p), $cursor(n))}]
+rect nwell -1.0 [expr {$row_p - 0.4}] $right [expr {$rail_p + 0.6}]
+rect nsd -0.6 [expr {$rail_p - 0.15}] [expr {$right - 0.4}] [expr {$rail_p + 0.15}]
+rect nsc -0.53 [expr {$rail_p - 0.08}] [expr {$right - 0.47}] [expr {$rail_p + 0.08}]
+rect metal1 -0.6 [expr {$rail_p - 0.15}] [expr {$right - 0.4}] [expr {$rail_p + 0.15}]
+
+# substrate tap and vss rail
+box values [um -0.53] [um [expr {$rail_n - 0.08}]] [um [expr {$right - 0.47}]] [um [expr {$rail_n + 0.08}]]
+sg13g2::subconn_draw
+rect metal1 -0.6 [expr {$rail_n - 0.15}] [expr {$right - 0.4}] [expr {$rail_n + 0.15}]
+
+# ports
+set left(vdd) -0.57
+set left(vss) -0.57
+set index 1
+foreach net $ports {
+    switch $net {
+        vdd {set y $rail_p; set layer metal1}
+        vss {set y $rail_n; set layer metal1}
+        default {set y [track_y $net]; set layer metal3}
+    }
+    box values [um $left($net)] [um $y] [um $left($net)] [um $y]
+    label $net c $layer
+    port make $index
+    incr index
+}
+
+writeall force $cell {*}[lsort -unique $devices]
+gds write $cell.gds
+file rename -force $cell.gds ../$cell.gds
+quit -noprompt

@@ -66,7 +66,7 @@ ccmpnb cmpnb 0 20f
 
 .control
 save cmp_en nodea xdut.pull xdut.s vdd_src
-tran 1p 6n 0 5p
+tran 1p 8n 0 5p
 let half = v(vdd_src)[0] / 2
 let tfall = -1
 let tpull = -1

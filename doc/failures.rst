@@ -79,4 +79,4 @@ Extracted latch twice as slow as its schematic
    With one channel track for each of the 47 nets, the channel was 21 um high and every terminal reached it through a long strap. ctlp carried 24 fF and bitp 35 fF of wiring, and the slice_resolve time at ss_cold was 1.16 ns against 0.45 ns on the schematic. Nets that lie side by side now share a track (seven tracks in all), and each group of devices starts level in both rows, which brought the wiring on ctlp to 12 fF, the area from 2080 to 829 um2 and the resolve time to 0.60 ns.
 
 Temporizer twice as slow once drawn (open)
-   The first umbra_reset_loop layout put the five tap pass gates together at the end of the line, so each even stage node ran the length of the line with 14 to 18 fF of wiring. The default tap took 1.88 ns from cmp_en falling to the pull-up's gate falling at tt, against 0.73 ns on the schematic, and did not fire within the bench at ss_cold. Each pass gate now sits beside its stage, which leaves 6 to 7 fF on a stage node and 34 fF on s, and gives 1.69 ns at tt, 2.50 ns at ss_cold and 1.34 ns at ff_hot (limit 1.2 ns). The stages drive about 2 fF each on the schematic, so the wiring sets their delay. Halving every extracted capacitance still gives 1.15 ns at tt, and the trim1 tap gives 1.29 ns at tt and 1.95 ns at ss_cold, so the line has to be resized for its wiring (shorter channels or fewer stages to the default tap) rather than redrawn.
+   The first umbra_reset_loop layout put the five tap pass gates together at the end of the line, so each even stage node ran the length of the line with 14 to 18 fF of wiring. The default tap took 1.88 ns from cmp_en falling to the pull-up's gate falling at tt, against 0.73 ns on the schematic, and did not fire within the bench at ss_cold. Each pass gate now sits beside its stage, and the trim, select, run and stop nets run on tracks over the PMOS row, which halves the channel to seven tracks. A stage node now carries 4 to 9 fF and s 35 fF, and the default tap takes 1.53 ns at tt, 2.29 ns at ss_cold and 1.22 ns at ff_hot (limit 1.2 ns, schematic 0.73, 1.02 and 0.61 ns). The stages drive about 2 fF each on the schematic, so the wiring sets their delay. Halving every extracted capacitance of the earlier layout still gave 1.15 ns at tt, and its trim1 tap gave 1.29 ns at tt and 1.95 ns at ss_cold, so the line has to be resized for its wiring (shorter channels or fewer stages to the default tap) rather than redrawn.

@@ -4,22 +4,28 @@ set cell umbra_reset_loop
 set ports {cmpp cmpn startb finish trim0 trim1 trim2 trim3 trim4 nodea cmp_en valid validb
     cmppb cmpnb vdd vss}
 
-# channel tracks, top to bottom, each shared by nets that lie side by side
-set tracks {
-    {validx cmpnb nodea b_m none_a none_c sel2b_m x1_m x2 trimb1 x7_m x9_m}
-    {valid cmppb run_m pull enb}
-    {none_b trim4}
-    {trim1 x5_m trimb3 trimb4}
-    {x1 trimb0 x4 x6 x8 x10}
-    {validb startb finish b s}
+# Static and once-a-conversion nets take tracks over the PMOS row, which holds no
+# Metal3, so the channel between the rows stays short for the temporizer.
+set over_p {
     {trim2}
     {sel2b}
-    {cmpp run cmp_en}
-    {trim0 x3 x5 x7 x9}
+    {startb finish trim1}
+    {run trim0}
     {trim3}
+    {trim4}
     {sel2}
-    {x2_m x3_m x4_m x6_m}
-    {valid_s cmpn stop pull_s none x8_m x10_m}
+    {stop none}
+}
+
+# channel tracks, top to bottom, each shared by nets that lie side by side
+set tracks {
+    {x3_m x5_m x7_m x9_m}
+    {valid cmppb run_m pull cmp_en trimb4}
+    {validb nodea b_m none_a none_c sel2b_m x1_m x2 x4_m trimb1 x6_m x8 x10}
+    {validx cmpnb enb}
+    {cmpp b s}
+    {valid_s cmpn pull_s none_b x1 trimb0 x4 x6 x8_m trimb3 x10_m}
+    {x2_m x3 x5 x7 x9}
 }
 
 # rows
@@ -42,7 +48,8 @@ box values 0 0 0 0
 proc um {v} {format %.3fum $v}
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -51,6 +58,13 @@ proc cut {layer x y} {
 }
 
 proc track_y {net} {
+    set index 0
+    foreach track $::over_p {
+        if {$net in $track} {
+            return [expr {$::row_p - 0.2 + $::track_pitch * ([llength $::over_p] - 1 - $index)}]
+        }
+        incr index
+    }
     set index 0
     foreach track $::tracks {
         if {$net in $track} {return [expr {$::track_top - $::track_pitch * $index}]}
@@ -69,7 +83,8 @@ proc drop_p {x y net} {
         return
     }
     set ty [track_y $net]
-    rect metal2 [expr {$x - 0.11}] [expr {$ty - 0.15}] [expr {$x + 0.11}] [expr {$y + 0.15}]
+    set bottom [expr {min($y, $ty) - 0.15}]
+    rect metal2 [expr {$x - 0.11}] $bottom [expr {$x + 0.11}] [expr {max($y, $ty, $bottom + 0.51) + 0.15}]
     cut via1 $x $y
     cut via2 $x $ty
     lappend ::taps($net) $x
@@ -84,7 +99,7 @@ proc drop_n {x y net} {
     set ty [track_y $net]
     rect metal2 [expr {$x - 0.13}] [expr {$y - 0.45}] [expr {$x + 0.13}] [expr {$y + 0.15}]
     rect metal3 [expr {$x - 0.13}] [expr {$y - 0.45}] [expr {$x + 0.13}] [expr {$y + 0.15}]
-    rect metal4 [expr {$x - 0.11}] [expr {$y - 0.15}] [expr {$x + 0.11}] [expr {$ty + 0.15}]
+    rect metal4 [expr {$x - 0.11}] [expr {min($y, $ty) - 0.15}] [expr {$x + 0.11}] [expr {max($y, $ty) + 0.15}]
     cut via1 $x $y
     cut via2 $x $y
     cut via3 $x $y
@@ -290,7 +305,7 @@ mos xm91  n 0.5  0.13 1  x10     trim4   s
 mos xm92  p 0.5  0.13 1  x10     trimb4  s
 
 # tracks
-foreach track $tracks {
+foreach track [concat $over_p $tracks] {
     set end -100.0
     foreach net $track {
         if {![info exists taps($net)]} {error "track $net is never used"}

@@ -9,7 +9,7 @@ AT := $(if $(FSAMPLE),--at fsample=$(FSAMPLE))
 CROSSINGS := signoff/crossings/crossings.toml
 CROSSING_BENCHES := msb offset cmpdelay bitcycle sampler
 
-.PHONY: ramp meta powerup trim test tcltest signoff pending crossings clean
+.PHONY: ramp meta powerup trim test tcltest layout signoff pending crossings clean
 
 ramp:
 	signoff sim $(CONFIG) ramp --corner $(CORNER) $(AT)
@@ -23,7 +23,7 @@ powerup:
 trim:
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
-test: tcltest signoff pending
+test: tcltest layout signoff pending
 
 tcltest:
 	tclsh tests/all.tcl
@@ -50,6 +50,19 @@ crossings:
 	tclsh doc/crossings.tcl build/crossings $(CROSSING_BENCHES) > build/crossings/crossings.rst \
 	  && cp build/crossings/crossings.rst doc/crossings.rst || status=1; \
 	exit $$status
+
+# drawn cells into build/layout; Magic exits 0 even when a script fails
+layout:
+	@mkdir -p build/layout
+	@for script in layout/*.tcl; do \
+	  cell=$$(basename $$script .tcl); \
+	  echo "== magic $$script"; \
+	  magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	    $$script < /dev/null > build/layout/$$cell.log 2>&1 || exit 1; \
+	  if grep -q "^Error" build/layout/$$cell.log || [ ! -s build/layout/$$cell.gds ]; then \
+	    grep -A3 "^Error" build/layout/$$cell.log; echo "no build/layout/$$cell.gds"; exit 1; \
+	  fi; \
+	done
 
 clean:
 	rm -rf build

@@ -77,3 +77,15 @@ Device voltages above 1.32 V (open)
    2. Four discharge schemes (a cross-coupled latch floating on the boost capacitor, the same with the bottom plate grounded at once, and two kick-capacitor variants): each either moved the floating latch as a whole (1.46 to 1.62 V) or pushed the turn-off past 220 ps at ss_cold (up to 790 ps).
 
    The first cut is kept because it meets tracking, turn-off and feedthrough.
+
+Layout
+------
+
+Devices half a micron off their straps
+   The first umbra_bit_slice build had 15 floating gate contacts (M1.d, Metal1 area under 0.09 um2), nine NWell notches (NW.b) and every port shorted to pin in LVS. The script set a device's origin from its finger width as `$w / $nf / 2`, which Tcl evaluates in integers when w is written as 1 or 3, so those devices sat 0.5 um below the row. The width is now taken as a double.
+
+Extracted latch twice as slow as its schematic
+   With one channel track for each of the 47 nets, the channel was 21 um high and every terminal reached it through a long strap. ctlp carried 24 fF and bitp 35 fF of wiring, and the slice_resolve time at ss_cold was 1.16 ns against 0.45 ns on the schematic. Nets that lie side by side now share a track (seven tracks in all), and each group of devices starts level in both rows, which brought the wiring on ctlp to 12 fF, the area from 2080 to 829 um2 and the resolve time to 0.60 ns.
+
+Temporizer twice as slow once drawn (open)
+   The first umbra_reset_loop layout put the five tap pass gates together at the end of the line, so each even stage node ran the length of the line with 14 to 18 fF of wiring. The default tap took 1.88 ns from cmp_en falling to the pull-up's gate falling at tt, against 0.73 ns on the schematic, and did not fire within the bench at ss_cold. Each pass gate now sits beside its stage, and the trim, select, run and stop nets run on tracks over the PMOS row, which halves the channel to seven tracks. A stage node now carries 4 to 9 fF and s 35 fF, and the default tap takes 1.53 ns at tt, 2.29 ns at ss_cold and 1.22 ns at ff_hot (limit 1.2 ns, schematic 0.73, 1.02 and 0.61 ns). The stages drive about 2 fF each on the schematic, so the wiring sets their delay. Halving every extracted capacitance of the earlier layout still gave 1.15 ns at tt, and its trim1 tap gave 1.29 ns at tt and 1.95 ns at ss_cold, so the line has to be resized for its wiring (shorter channels or fewer stages to the default tap) rather than redrawn.

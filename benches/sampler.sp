@@ -58,7 +58,7 @@ set noaskquit
 
 * sine, 16 held samples after the dummy cycle
 tran 50p $&tsine
-wrdata sampler_sine.txt v(clk) v(clkb) v(vdd) v(inp) v(topp) v(xsp.gate) v(xsp.ctop) v(xsp.cbot) v(xsp.pgate) v(xsp.mid) v(xsp.clkbn) v(xsp.clkbd) v(inn) v(topn) v(xsn.gate) v(xsn.ctop) v(xsn.cbot) v(xsn.pgate) v(xsn.mid) v(xsn.clkbn) v(xsn.clkbd)
+wrdata sampler_sine.txt v(clk) v(clkb) v(vdd) v(inp) v(topp) v(xsp.gate) v(xsp.ctop) v(xsp.cbot) v(xsp.pgate) v(xsp.mid) v(xsp.hold) v(inn) v(topn) v(xsn.gate) v(xsn.ctop) v(xsn.cbot) v(xsn.pgate) v(xsn.mid) v(xsn.hold)
 
 * DC full-scale steps, -0.9 V twice, +0.9 V twice, -0.9 V twice (differential)
 rusage time
@@ -66,7 +66,7 @@ alterparam asine=0
 alterparam astep=0.9
 reset
 tran 50p $&tsteps
-wrdata sampler_dc.txt v(clk) v(clkb) v(vdd) v(inp) v(topp) v(xsp.gate) v(xsp.ctop) v(xsp.cbot) v(xsp.pgate) v(xsp.mid) v(xsp.clkbn) v(xsp.clkbd) v(inn) v(topn) v(xsn.gate) v(xsn.ctop) v(xsn.cbot) v(xsn.pgate) v(xsn.mid) v(xsn.clkbn) v(xsn.clkbd)
+wrdata sampler_dc.txt v(clk) v(clkb) v(vdd) v(inp) v(topp) v(xsp.gate) v(xsp.ctop) v(xsp.cbot) v(xsp.pgate) v(xsp.mid) v(xsp.hold) v(inn) v(topn) v(xsn.gate) v(xsn.ctop) v(xsn.cbot) v(xsn.pgate) v(xsn.mid) v(xsn.hold)
 
 * full-scale 12.5 MHz for the off-state feedthrough
 rusage time
@@ -75,7 +75,7 @@ alterparam astep=0
 alterparam fsine=12.5e6
 reset
 tran 50p $&tfeed
-wrdata sampler_feed.txt v(clk) v(clkb) v(vdd) v(inp) v(topp) v(xsp.gate) v(xsp.ctop) v(xsp.cbot) v(xsp.pgate) v(xsp.mid) v(xsp.clkbn) v(xsp.clkbd) v(inn) v(topn) v(xsn.gate) v(xsn.ctop) v(xsn.cbot) v(xsn.pgate) v(xsn.mid) v(xsn.clkbn) v(xsn.clkbd)
+wrdata sampler_feed.txt v(clk) v(clkb) v(vdd) v(inp) v(topp) v(xsp.gate) v(xsp.ctop) v(xsp.cbot) v(xsp.pgate) v(xsp.mid) v(xsp.hold) v(inn) v(topn) v(xsn.gate) v(xsn.ctop) v(xsn.cbot) v(xsn.pgate) v(xsn.mid) v(xsn.hold)
 
 * Cp of one sampler on its top plate, off, everything at 0.5 V
 rusage time

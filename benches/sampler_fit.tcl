@@ -123,14 +123,12 @@ set vref [expr {[info exists env(SIGNOFF_VREF)] ? $env(SIGNOFF_VREF) : 0.9}]
 set lsb [expr {2.0 * $vref / 256}]
 
 # columns: 0 time, then these vectors
-set vectors {v(clk) v(clkb) v(vdd) v(inp) v(topp) v(xsp.gate) v(xsp.ctop) v(xsp.cbot) v(xsp.pgate) v(xsp.mid)
-             v(xsp.clkbn) v(xsp.clkbd)
-             v(inn) v(topn) v(xsn.gate) v(xsn.ctop) v(xsn.cbot) v(xsn.pgate) v(xsn.mid)
-             v(xsn.clkbn) v(xsn.clkbd)}
+set vectors {v(clk) v(clkb) v(vdd) v(inp) v(topp) v(xsp.gate) v(xsp.ctop) v(xsp.cbot) v(xsp.pgate) v(xsp.mid) v(xsp.hold)
+             v(inn) v(topn) v(xsn.gate) v(xsn.ctop) v(xsn.cbot) v(xsn.pgate) v(xsn.mid) v(xsn.hold)}
 set index {}
 set column 1
-foreach name {clk clkb vdd inp topp gatep ctopp cbotp pgatep midp clkbnp clkbdp
-              inn topn gaten ctopn cbotn pgaten midn clkbnn clkbdn} {
+foreach name {clk clkb vdd inp topp gatep ctopp cbotp pgatep midp holdp
+              inn topn gaten ctopn cbotn pgaten midn holdn} {
     dict set index $name $column
     incr column
 }
@@ -219,19 +217,18 @@ set devices {
     xmsw    top   gate  in
     xmdum   top   gnd   inx
     xmchg   ctop  gate  vdd
-    xmbot   cbot  clkbd gnd
+    xmbot   cbot  hold  gnd
+    xmholdp hold  clk   vdd
+    xmholdn hold  clk   gnd
+    xmkeep  hold  mid   gnd
     xmtop   gate  pgate ctop
     xmin    cbot  gate  in
-    xmoff   pgate clk   vdd
     xmkick  pgate clk   cbot
     xmfollow pgate gate cbot
+    xmoff   pgate mid   vdd
     xmprot  gate  vdd   mid
     xmdis   mid   clkb  gnd
     xmmid   mid   clkb  vdd
-    xmd1p   clkbn clkb  vdd
-    xmd1n   clkbn clkb  gnd
-    xmd2p   clkbd clkbn vdd
-    xmd2n   clkbd clkbn gnd
 }
 proc node {side name} {
     set other [expr {$side eq "p" ? "n" : "p"}]

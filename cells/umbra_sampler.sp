@@ -12,32 +12,27 @@ xmdum top vss vinx vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=
 * boost capacitor, 18 um square, 490 fF
 xcb ctop cbot cap_cmim w=18u l=18u
 
-* charge ctop to vdd while the gate is low
+* precharge
 xmchg ctop gate vdd ctop sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* xmbot sinks the charge that ctop dumps into the gate at track start, or cbot dips below vss
-xmbot cbot clkbd vss vss sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xmbot cbot hold vss vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
-* track: ctop onto the gate, vin onto cbot
+* bottom-plate switch drive, fast to ground cbot, slow to release it
+xmholdp hold clk vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmholdn hold clk vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmkeep hold mid vss vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* track
 xmtop gate pgate ctop ctop sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmin cbot gate vin vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmin cbot gate vin vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* gate of xmtop: vdd in hold, cbot in track, so it never sees more than vdd
-xmoff pgate clk vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* gate of xmtop
 xmkick pgate clk cbot vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmfollow pgate gate cbot vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmoff pgate mid vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* gate discharge, xmprot keeps xmdis below vdd while the gate is boosted
+* gate discharge
 xmprot gate vdd mid vss sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xmdis mid clkb vss vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-* Hold mid at vdd in track. Left to xmprot, it stops a threshold below vdd and xmprot sees
-* more than vdd between the boosted gate and mid.
 xmmid mid clkb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-
-* Delay cbot's ground switch on both edges. Released early, cbot is pulled below vss while
-* the gate charges; closed early, it pulls vin down through xmin while the switch samples.
-xmd1p clkbn clkb vdd vdd sg13_lv_pmos w=0.6u l=0.5u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xmd1n clkbn clkb vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmd2p clkbd clkbn vdd vdd sg13_lv_pmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmd2n clkbd clkbn vss vss sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 .ends umbra_sampler

@@ -13,15 +13,10 @@ rsupply vddsource vdd 0.5
 vreference vrefsource 0 {vref}
 rreference vrefsource vref 10
 
-* clock pad and buffers, clk high tracks
+* clock pad and the macro's own clock buffers, clk high tracks
 vclock clocksource 0 pulse(0 {vdd} {tstart} 100p 100p {ttrack-100p} {1/fsample})
 rclock clocksource clockpad 50
-xbuf1p nclk clockpad vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xbuf1n nclk clockpad 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xbuf2p clk nclk vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xbuf2n clk nclk 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xbuf3p clkb clk vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xbuf3n clkb clk 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcontrol clockpad 0 0 clk clkb start startb finish eoc_clk eoc_clkb eoc vdd 0 umbra_control
 * clock routing to both samplers and the control logic
 cwireclk clk 0 15f
 cwireclkb clkb 0 15f

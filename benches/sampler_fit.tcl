@@ -230,6 +230,37 @@ set devices {
     xmdis   mid   clkb  gnd
     xmmid   mid   clkb  vdd
 }
+# The list must match the cell's transistors, terminal by terminal.
+set path [file join [file dirname [info script]] .. cells umbra_sampler.sp]
+if {![file readable $path]} { fail "missing $path" }
+set channel [open $path r]
+set drawn {}
+foreach line [split [read $channel] "\n"] {
+    if {[regexp {^(xm\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_lv_[np]mos} $line -> name drain gate source]} {
+        dict set drawn $name [list $drain $gate $source]
+    }
+}
+close $channel
+set listed {}
+foreach {name drain gate source} $devices {
+    set terminals {}
+    foreach terminal [list $drain $gate $source] {
+        switch $terminal {
+            in { lappend terminals vin }
+            inx { lappend terminals vinx }
+            gnd { lappend terminals vss }
+            default { lappend terminals $terminal }
+        }
+    }
+    dict set listed $name $terminals
+}
+if {[lsort [dict keys $drawn]] ne [lsort [dict keys $listed]]} {
+    fail "devices [lsort [dict keys $listed]] do not match the cell's [lsort [dict keys $drawn]]"
+}
+dict for {name terminals} $drawn {
+    if {[dict get $listed $name] ne $terminals} { fail "$name is listed on [dict get $listed $name], not $terminals" }
+}
+
 proc node {side name} {
     set other [expr {$side eq "p" ? "n" : "p"}]
     switch $name {

@@ -42,9 +42,10 @@ Loser output dip (open)
 
 Sampler
 -------
+-------
 
 Bottom plate below ground at track start
-   Releasing the bottom-plate ground switch with clkb let the boost capacitor dump charge into the gate, and the bottom plate fell to -0.39 V. The switch is now driven by a delayed clkb and is 10 um wide.
+   Releasing the bottom-plate ground switch with clkb let the boost capacitor dump charge into the gate, and the bottom plate fell to -0.39 V. The switch is now driven by the node hold, which falls slowly at track start, so cbot stays grounded until ctop has charged the gate.
 
 Middle node of the discharge path short of vdd
    Left to the protection device, the node between the protection and discharge devices stopped a threshold below vdd during track, so the protection device saw 1.49 V. A PMOS now holds the node at vdd during track.
@@ -53,18 +54,46 @@ A longer switch leaked more
    Lengthening the main switch to 0.18 um to cut leakage at ff_hot raised the feedthrough from 0.14 to 0.49 LSB, because sg13_lv_nmos has a reverse short-channel effect. The switch stays at minimum length and both switch and dummy were halved to 8 um, which gives 0.05 LSB.
 
 Overstress from a fast bottom-plate rise
-   The boosted gate rose faster than the top plate could follow a full-scale step (1.395 V gate to drain on the main switch). A 1 um input device in place of 4 um brought it to 1.364 V.
+   The boosted gate rose faster than the top plate could follow a full-scale step (1.395 V gate to drain on the main switch). The slow fall of hold now keeps the gate near vdd for about 0.3 ns while the top plate follows, and a 0.5 um / 0.5 um input device ramps the boost. The main switch sees at most 1.27 V at tt.
 
 Gate kick at hold start
    The rising gate of the boost PMOS coupled through the ctop-to-gate PMOS and lifted the switch gate about 0.12 V as it sampled. Halving that PMOS to 4 um reduced the kick.
 
 Operating point with floating top plates
-   With the top plates floating, the operating point fell back to the transient method and gate leakage pulled a top plate to 1.1 V. The sampler bench sets a 1e12 Ohm shunt option, which moves a held plate by under 1 uV a hold.
+   With the top plates floating, the operating point fell back to the transient method and gate leakage pulled a top plate to 1.1 V. The sampler testbench sets a 1e12 Ohm shunt option, which moves a held plate by under 1 uV a hold.
 
-Device voltages above 1.32 V (open)
-   Every sampler device should keep |Vgs|, |Vgd| and |Vds| within 1.32 V. The worst seen with reltol 1e-4 is 1.49 V at ss_cold (|Vds| of the protection device during discharge) and 1.52 V at ff_hot (the local clkb delay stages, kicked through the bottom-plate switch). The sign-off run, at reltol 1e-3, gives 1.41 V and 1.51 V. The clock inputs also overshoot the rails by about 30 mV at ff_hot. Two recorded attempts did not fix it:
+Local clkb delay stages kicked past the rails
+   The two long-channel inverters that delayed clkb for the bottom-plate switch coupled each clkb edge onto their own outputs, which reached 1.35 V at tt and 1.48 V at ff_hot. They were removed. The bottom-plate switch now takes hold, which one PMOS raises straight from clk and a weak long NMOS lowers.
+
+Gate left boosted over a grounded bottom plate
+   With hold grounding cbot at hold start, a 2 um ctop-to-gate PMOS let the gate lag ctop by 0.3 V, so the input device and xmfollow saw 1.43 V. With the boost PMOS at 4 um and the ground switch cut from 8 to 6 um, the gate follows the stack down. Its gate pull-up (xmoff) is driven by mid rather than clk for the same reason, because pulled up at the clock edge it turned the PMOS off while cbot was still falling.
+
+Discharge too early for the protection device
+   With a weak pull-up on hold, cbot was still at vin when mid fell, and the protection device saw 1.44 V between the boosted gate and mid at ss_cold. A 1 um pull-up raises hold one stage ahead of clkb, so the stack has dropped by vin before the discharge starts.
+
+Floating nodes in series stacks
+   A discharge gated by both clkb and hold, and a hold keeper gated by both clk and mid, left the middle node of each stack floating for a phase, and clock edges kicked them to -0.17 V (1.38 V across one device at tt). The discharge is back on clkb alone, and the keeper is one small NMOS gated by mid.
+
+Device voltages above 1.32 V at a 1.32 V supply (open)
+   Every sampler device should keep |Vgs|, |Vgd| and |Vds| within 1.32 V. The present design does so at every corner with a 1.08 V or 1.2 V supply, and misses at the two with 1.32 V. The largest of the three figures from the sampler testbench, at the sign-off corners and the crossings:
+
+   ========== ====== ========
+   corner     vdd    largest
+   ========== ====== ========
+   tt         1.2 V  1.267 V
+   ss_cold    1.08 V 1.240 V
+   ff_hot     1.32 V 1.394 V
+   ss_hot     1.08 V 1.176 V
+   ff_cold    1.32 V 1.392 V
+   ff_hot_low 1.08 V 1.142 V
+   sf         1.2 V  1.276 V
+   fs         1.2 V  1.268 V
+   tt_wcs     1.2 V  1.291 V
+   tt_bcs     1.2 V  1.267 V
+   ========== ====== ========
+
+   The sampler testbench takes track and trackb from umbra_control itself. Those clock buffers overshoot the rails at the start of each edge, trackb by 17 mV and track by 9 mV at ff_hot, and both by about 25 mV at ff_cold. With the supply at 1.32 V, the discharge device (clkb on its gate, source on vss) and the mid pull-up see about 1.34 V from the clock alone, so no sampler design can meet the row at 1.32 V until those edges stop overshooting. Inside the cell, hold and mid are kicked 40 to 60 mV past the rails by the same edges. Three recorded attempts:
 
    1. First cut, tuned device by device: 1.36 V at ff_hot on the devices it checked.
    2. Four discharge schemes (a cross-coupled latch floating on the boost capacitor, the same with the bottom plate grounded at once, and two kick-capacitor variants): each either moved the floating latch as a whole (1.46 to 1.62 V) or pushed the turn-off past 220 ps at ss_cold (up to 790 ps).
-
-   The first cut is kept because it meets tracking, turn-off and feedthrough.
+   3. The present design, with no local delay stages and the sequencing described above: 1.39 V at ff_hot, against 1.48 to 1.51 V for the first cut.

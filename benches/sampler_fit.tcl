@@ -123,14 +123,12 @@ set vref [expr {[info exists env(SIGNOFF_VREF)] ? $env(SIGNOFF_VREF) : 0.9}]
 set lsb [expr {2.0 * $vref / 256}]
 
 # columns: 0 time, then these vectors
-set vectors {v(clk) v(clkb) v(vdd) v(inp) v(topp) v(xsp.gate) v(xsp.ctop) v(xsp.cbot) v(xsp.pgate) v(xsp.mid)
-             v(xsp.clkbn) v(xsp.clkbd)
-             v(inn) v(topn) v(xsn.gate) v(xsn.ctop) v(xsn.cbot) v(xsn.pgate) v(xsn.mid)
-             v(xsn.clkbn) v(xsn.clkbd)}
+set vectors {v(clk) v(clkb) v(vdd) v(inp) v(topp) v(xsp.gate) v(xsp.ctop) v(xsp.cbot) v(xsp.pgate) v(xsp.mid) v(xsp.hold)
+             v(inn) v(topn) v(xsn.gate) v(xsn.ctop) v(xsn.cbot) v(xsn.pgate) v(xsn.mid) v(xsn.hold)}
 set index {}
 set column 1
-foreach name {clk clkb vdd inp topp gatep ctopp cbotp pgatep midp clkbnp clkbdp
-              inn topn gaten ctopn cbotn pgaten midn clkbnn clkbdn} {
+foreach name {clk clkb vdd inp topp gatep ctopp cbotp pgatep midp holdp
+              inn topn gaten ctopn cbotn pgaten midn holdn} {
     dict set index $name $column
     incr column
 }
@@ -219,20 +217,50 @@ set devices {
     xmsw    top   gate  in
     xmdum   top   gnd   inx
     xmchg   ctop  gate  vdd
-    xmbot   cbot  clkbd gnd
+    xmbot   cbot  hold  gnd
+    xmholdp hold  clk   vdd
+    xmholdn hold  clk   gnd
+    xmkeep  hold  mid   gnd
     xmtop   gate  pgate ctop
     xmin    cbot  gate  in
-    xmoff   pgate clk   vdd
     xmkick  pgate clk   cbot
     xmfollow pgate gate cbot
+    xmoff   pgate mid   vdd
     xmprot  gate  vdd   mid
     xmdis   mid   clkb  gnd
     xmmid   mid   clkb  vdd
-    xmd1p   clkbn clkb  vdd
-    xmd1n   clkbn clkb  gnd
-    xmd2p   clkbd clkbn vdd
-    xmd2n   clkbd clkbn gnd
 }
+# The list must match the cell's transistors, terminal by terminal.
+set path [file join [file dirname [info script]] .. cells umbra_sampler.sp]
+if {![file readable $path]} { fail "missing $path" }
+set channel [open $path r]
+set drawn {}
+foreach line [split [read $channel] "\n"] {
+    if {[regexp {^(xm\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_lv_[np]mos} $line -> name drain gate source]} {
+        dict set drawn $name [list $drain $gate $source]
+    }
+}
+close $channel
+set listed {}
+foreach {name drain gate source} $devices {
+    set terminals {}
+    foreach terminal [list $drain $gate $source] {
+        switch $terminal {
+            in { lappend terminals vin }
+            inx { lappend terminals vinx }
+            gnd { lappend terminals vss }
+            default { lappend terminals $terminal }
+        }
+    }
+    dict set listed $name $terminals
+}
+if {[lsort [dict keys $drawn]] ne [lsort [dict keys $listed]]} {
+    fail "devices [lsort [dict keys $listed]] do not match the cell's [lsort [dict keys $drawn]]"
+}
+dict for {name terminals} $drawn {
+    if {[dict get $listed $name] ne $terminals} { fail "$name is listed on [dict get $listed $name], not $terminals" }
+}
+
 proc node {side name} {
     set other [expr {$side eq "p" ? "n" : "p"}]
     switch $name {

@@ -23,9 +23,10 @@ set tracks {
     {valid cmppb run_m pull cmp_en trimb4}
     {validb nodea b_m none_a none_c sel2b_m x2 x4_m trimb1 x6_m x8 x10}
     {validx cmpnb enb}
-    {cmpp b s}
+    {cmpp s}
     {valid_s cmpn pull_s none_b x1 trimb0 x4 x6 x8_m trimb3 x10_m}
     {x2_m x3 x5 x7 x9}
+    {b}
 }
 
 # rows
@@ -202,15 +203,15 @@ mos xm24  n 2    0.13 1  pull_s  run     vss
 
 # cmp_en buffer
 group
-mos xm25  p 3    0.13 2  enb     nodea   vdd
-mos xm26  n 1.5  0.13 1  enb     nodea   vss
+mos xm25  p 6    0.13 4  enb     nodea   vdd
+mos xm26  n 3    0.13 2  enb     nodea   vss
 mos xm27  p 8    0.13 4  cmp_en  enb     vdd
 mos xm28  n 4    0.13 2  cmp_en  enb     vss
 
 # b NOR
 group
-mos xm29  p 2    0.13 1  b_m     cmp_en  vdd
-mos xm30  p 2    0.13 1  b       s       b_m
+mos xm29  p 4    0.13 2  b_m     cmp_en  vdd
+mos xm30  p 4    0.13 2  b       s       b_m
 mos xm31  n 0.5  0.13 1  b       cmp_en  vss
 mos xm32  n 0.5  0.13 1  b       s       vss
 

@@ -1,6 +1,7 @@
-UMBRA comparator input offset by bisection
+UMBRA comparator input offset by bisection, at both ends of the common-mode walk
 
 .param cm=0.5
+.param level=0.5
 .param diff=0
 
 * supply, reference and clock
@@ -8,8 +9,8 @@ vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 0.5
 vref vref_src 0 {vref}
 rref vref_src vref 10
-* clkb high holds the comparator in reset; two compare phases of 1.4 ns
-vclk clkb_src 0 pulse({vdd} 0 1n 100p 100p 1.4n 2.5n)
+* clkb high holds the comparator in reset; one compare phase from 0.3 ns
+vclk clkb_src 0 pulse({vdd} 0 0.3n 100p 100p 2.5n 5n)
 rclk clkb_src clkb 50
 
 * enable buffer
@@ -19,8 +20,8 @@ xbufp cmp_en clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u p
 cwire_en cmp_en 0 3f
 
 * floating top plates, set by the bias network at the operating point
-vbiasp biasp 0 {cm+diff/2}
-vbiasn biasn 0 {cm-diff/2}
+vbiasp biasp 0 {level+diff/2}
+vbiasn biasn 0 {level-diff/2}
 rbiasp biasp topp 100k
 rbiasn biasn topn 100k
 xdacp topp vref vref vref vref vref vref vref umbra_dac
@@ -38,66 +39,92 @@ xnap1 valid cmpp vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps
 xnap2 valid cmpn vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 cloadv valid 0 5f
 
+* the row's common mode, for the search
+.csparam cm_row={cm}
+
 .control
-set noinit
 save cmpp cmpn
 
-* Each trial judges the second decision near the end of its compare phase; a
-* positive outcome means inp was seen above inn. Search state stays in the const
-* plot, because every tran opens a new plot.
-let low = -0.064
-let high = 0.064
-let steps = 0
+* Each trial is one decision from the reset state, judged 2.05 ns after release;
+* a positive outcome means inp was seen above inn. Both common modes use the same
+* mismatch draw, so their difference is the offset's shift along the walk. Search
+* state stays in the const plot, because every tran opens a new plot.
 
-alterparam diff = $&low
-reset
-tran 5p 4.9n 0 10p
-let split = v(cmpp) - v(cmpn)
-let outcome = -99
-meas tran outcome find split at=4.85n
-set outcome_low = $&outcome
-destroy all
+let bad = 999
+let offset_high = bad
+let offset_low = bad
+let offset_row = bad
 
-alterparam diff = $&high
-reset
-tran 5p 4.9n 0 10p
-let split = v(cmpp) - v(cmpn)
-let outcome = -99
-meas tran outcome find split at=4.85n
-set outcome_high = $&outcome
-destroy all
-
-* 128 mV halved 11 times resolves 0.06 mV
-if $outcome_low < 0 and $outcome_low > -98 and $outcome_high > 0
-  while steps < 11
-    let middle = (low + high) / 2
-    alterparam diff = $&middle
-    reset
-    tran 5p 4.9n 0 10p
-    let split = v(cmpp) - v(cmpn)
-    let outcome = -99
-    meas tran outcome find split at=4.85n
-    set outcome_middle = $&outcome
-    destroy all
-    if $outcome_middle < -98
-      let steps = 99
+* 64 mV halved 10 times resolves 0.06 mV
+foreach k 1 2 3
+  let found = bad
+  if $k = 1
+    let wanted = 0.5
+  end
+  if $k = 2
+    let wanted = 0.057
+  end
+  if $k = 3
+    let wanted = cm_row
+    if abs(cm_row - 0.5) < 1e-6
+      let found = offset_high
     end
-    if $outcome_middle > 0
-      let high = middle
+    if abs(cm_row - 0.057) < 1e-6
+      let found = offset_low
+    end
+  end
+
+  if found = bad
+    alterparam level = $&wanted
+    let low = -0.032
+    let high = 0.032
+    let steps = 0
+    while steps < 10
+      let middle = (low + high) / 2
+      alterparam diff = $&middle
+      reset
+      tran 5p 2.4n 0 10p
+      let split = v(cmpp) - v(cmpn)
+      let outcome = 0
+      meas tran outcome find split at=2.35n
+      set outcome_text = $&outcome
+      destroy all
+      if abs($outcome_text) < 1e-6
+        let steps = 99
+      end
+      if $outcome_text > 0
+        let high = middle
+      else
+        let low = middle
+      end
+      let steps = steps + 1
+    end
+    if steps = 10 and low > -0.0319 and high < 0.0319
+      let found = (low + high) / 2 * 1000
     else
-      let low = middle
+      echo no flip within 32 mV at cm $&wanted, or an undecided trial
     end
-    let steps = steps + 1
+  end
+
+  if $k = 1
+    let offset_high = found
+  end
+  if $k = 2
+    let offset_low = found
+  end
+  if $k = 3
+    let offset_row = found
   end
 end
 
-if steps = 11
-  let offset_mv = (low + high) / 2 * 1000
-else
-  echo no flip seen between -64 mV and 64 mV, or a measure failed
-  let offset_mv = 999
+let offset_shift = bad
+if offset_high < bad and offset_low < bad
+  let offset_shift = offset_low - offset_high
 end
-echo offset_mv = $&offset_mv
+echo offset_high_mv = $&offset_high
+echo offset_low_mv = $&offset_low
+echo offset_shift_mv = $&offset_shift
+echo offset_mv = $&offset_row
 
 source benches/cpu_time.cmd
 .endc

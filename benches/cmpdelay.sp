@@ -1,8 +1,8 @@
-UMBRA comparator release-to-decision, reset time, energy and input capacitance
+UMBRA comparator release-to-decision, reset time, energy, device voltages and input capacitance
 
 .param lsb={2*vref/256}
 .param cmhigh=0.5
-.param cmlow=0.07
+.param cmlow=0.057
 
 * one comparator with its DAC load, enable buffer and next stage
 .subckt delay_case clkb vdd vref biasp biasn cmp_en cmpp cmpn vcomp
@@ -72,6 +72,9 @@ xcin4 cin4 cin_refl cin_high c4p c4n cin_supply 0 umbra_comparator
 save en1 en2 en3 en4 p1 n1 p2 n2 p3 n3 p4 n4 vdd_src
 save x1.supply vc1 x2.supply vc2 x3.supply vc3 x4.supply vc4
 save vcin1#branch vcin2#branch vcin3#branch vcin4#branch
+foreach k 1 2 3 4
+  save x{$k}.topp x{$k}.topn x{$k}.xdut.enb x{$k}.xdut.tail x{$k}.xdut.dp x{$k}.xdut.dn x{$k}.xdut.xn x{$k}.xdut.xp
+end
 tran 2p 6n 0 5p
 let i1 = (v(x1.supply) - v(vc1)) / 0.5
 let i2 = (v(x2.supply) - v(vc2)) / 0.5
@@ -129,6 +132,52 @@ else
   let decision_ns = decision * 1e9
   echo decision_ns = $&decision_ns
 end
+* largest |Vgs|, |Vgd| and |Vds| of every comparator device over the run
+define larger(a, b) (a + b + abs(a - b)) / 2
+define stress(d, g, s) larger(larger(vecmax(abs(d - g)), vecmax(abs(g - s))), vecmax(abs(d - s)))
+let worst = 0
+foreach k 1 2 3 4
+  let c_inp = v(x{$k}.topp)
+  let c_inn = v(x{$k}.topn)
+  let c_cmp_en = v(en$k)
+  let c_cmpp = v(p$k)
+  let c_cmpn = v(n$k)
+  let c_vdd = v(vc$k)
+  let c_vss = 0 * c_vdd
+  let c_enb = v(x{$k}.xdut.enb)
+  let c_tail = v(x{$k}.xdut.tail)
+  let c_dp = v(x{$k}.xdut.dp)
+  let c_dn = v(x{$k}.xdut.dn)
+  let c_xn = v(x{$k}.xdut.xn)
+  let c_xp = v(x{$k}.xdut.xp)
+
+  * drain, gate and source of each device
+  let stress_xmen_n = stress(c_enb, c_cmp_en, c_vss)
+  let stress_xmen_p = stress(c_enb, c_cmp_en, c_vdd)
+  let stress_xmtail = stress(c_tail, c_enb, c_vdd)
+  let stress_xmin_p = stress(c_dp, c_inp, c_tail)
+  let stress_xmin_n = stress(c_dn, c_inn, c_tail)
+  let stress_xmrst_p = stress(c_dp, c_enb, c_vss)
+  let stress_xmrst_n = stress(c_dn, c_enb, c_vss)
+  let stress_xmlat_n = stress(c_xn, c_dn, c_vss)
+  let stress_xmlat_p = stress(c_xp, c_dp, c_vss)
+  let stress_xmcc_nn = stress(c_cmpn, c_cmpp, c_xn)
+  let stress_xmcc_np = stress(c_cmpp, c_cmpn, c_xp)
+  let stress_xmcc_pn = stress(c_cmpn, c_cmpp, c_vdd)
+  let stress_xmcc_pp = stress(c_cmpp, c_cmpn, c_vdd)
+  let stress_xmrst_on = stress(c_cmpn, c_cmp_en, c_vdd)
+  let stress_xmrst_op = stress(c_cmpp, c_cmp_en, c_vdd)
+  foreach device xmen_n xmen_p xmtail xmin_p xmin_n xmrst_p xmrst_n xmlat_n xmlat_p xmcc_nn xmcc_np xmcc_pn xmcc_pp xmrst_on xmrst_op
+    if stress_$device > worst
+      let worst = stress_$device
+      set worst_device = $device
+      set worst_case = $k
+    end
+  end
+end
+echo largest device voltage on $worst_device in case $worst_case
+echo max_device_v = $&worst
+
 let reset_ns = recovery * 1e9
 let energy_pj = energy * 1e12
 echo reset_ns = $&reset_ns

@@ -28,14 +28,23 @@ Slow reset
    The outputs took 0.215 ns to reset at tt with 1 um reset devices. 2 um devices give 0.139 ns.
 
 Offset at low common mode (open)
-   The offset sigma is 13.5 mV at cm 0.07 at tt (30 samples), against the specification's 5 mV. The PMOS pair stays saturated only while its drains are below cm + |Vthp|, about 0.31 V at tt, but the NMOS latch inputs conduct only above their threshold, so at cm 0.07 the pair is in triode when the latch acts and the latch's own mismatch sets the offset. At ff_hot the pair's large overdrive gives the same result at cm 0.5 (9.1 mV). Two recorded attempts did not fix it:
+   The offset sigma must stay under the specification's 5 mV at cm 0.5 and at cm 0.057, where the last decision sits. The PMOS pair stays saturated only while its drains are below about cm + |Vthp|, and the NMOS latch inputs need dp and dn near their threshold before they conduct, so at cm 0.057 the preamp's gain at the moment the latch acts is small. A current-starved pair keeps its gain there, but at ss_cold and cm 0.5 the pair needs about 0.55 V of Vsg at 20 uA, so the tail must sit within about 60 mV of vdd, and only a wide switch gets it there. The same switch then passes several times more current at cm 0.057, which pushes the pair towards triode and low gm/Id. Four recorded attempts:
 
-   1. First cut, and narrower or current-limited preamp tails, smaller cross-coupled devices and no inner-node resets: the latch input's share of the offset stayed at 0.6 to 0.8 of its own mismatch at cm 0.07, and the slower variants missed the 0.75 ns release-to-decision target at ss_cold.
-   2. A PMOS-input StrongArm latch enabled a few gates after the preamp: the latch's tail kick threw dp and dn up by 0.35 V, a stronger preamp drove them to vdd before the latch acted, cancelling capacitors gave the wrong sign at cm 0.5, and the variant that decided correctly took 0.65 ns at tt (limit 0.45 ns) and found no flip in half of its offset samples.
+   1. First cut, and narrower or current-limited preamp tails, smaller cross-coupled devices and no inner-node resets: the latch input's share of the offset stayed at 0.6 to 0.8 of its own mismatch at cm 0.07 (13.5 mV at tt), and the slower variants missed the 0.75 ns release-to-decision target at ss_cold.
+   2. A PMOS-input StrongArm latch enabled a few gates after the preamp: the latch's tail kick threw dp and dn up by 0.35 V, a stronger preamp drove them to vdd before the latch acted, cancelling capacitors gave the wrong sign at cm 0.5, and the variant that decided correctly took 0.65 ns at tt and found no flip in half of its offset samples.
+   3. A kicked preamp tail: in reset a weak pull-up held the tail one pair Vsg above the input common mode, and at release a 38 fF cap_cmim lifted it by a fixed step. This gave 5.10 mV at tt and 6.20 mV at ff_hot at cm 0.057, but the pull-up drew 34 uW through the whole reset, added 7 fF of reset-state input capacitance, and the kick took the tail 56 mV above vdd at tt and 129 mV at ss_cold.
+   4. No static path and no kick: the tail floats in reset and the pair drains it to near its own threshold, and the latch has no clocked tail, so dp and dn time it. With a 1 um / 0.3 um tail switch the offset was 2.3 mV at cm 0.5 and 2.3 to 2.5 mV at cm 0.057 at tt (16 samples), but ss_cold at cm 0.5 did not decide within 1.3 ns. A 38 fF kick on the floating tail did not help, because the kick pulls the tail down by the same step at every reset, so in a running loop it gives no net charge. A 3.6 um / 0.13 um switch meets 0.73 ns at ss_cold, but the offset at cm 0.057 rises to 5.63 mV at tt, 4.24 mV at ss_cold and 8.53 mV at ff_hot (2.61, 1.85 and 4.26 mV at cm 0.5, 30 samples each). It also returns code 63 for the mid-code input of code 64 at ss_cold, so it is not used.
 
-   3. A kicked preamp tail: during reset a weak pull-up holds the tail one pair Vsg above the input common mode, and at release a 38 fF cap_cmim lifts it by a fixed step, so the pair starts with a similar small overdrive at both common modes. The pair's wells moved to vdd, which keeps it saturated up to about 0.55 V at cm 0.07, and the latch inputs grew to 6 um / 0.3 um, which were the largest remaining term. This brought the offset at cm 0.07 to 5.03 mV at tt (30 samples with reltol 1e-4, and 5.003 mV in the sign-off run with reltol 1e-3), 5.48 mV at ff_hot and 4.47 mV at ss_cold (10 samples each), and to 2.1 to 3.8 mV at cm 0.5, within the speed targets (0.65 ns at ss_cold). Along the way a 38 fF kick with the wells on the tail drove dp and dn into triode, a kick without a tail switch ran out of charge once the larger latch inputs loaded dp and dn (0.53 to 0.71 ns), and the larger input junctions slowed the reset to 0.25 ns at ss_cold until the inner resets were widened to 1 um.
+   The pair's own mismatch is now the largest term. A bench with mismatch on the pair alone gives most of the total, because the 2 nm length mismatch of a 0.3 um device is divided by a low gm/Id once the current is high. A tail current that stays nearly constant over the common mode, with its headroom at ss_cold, is the open problem.
 
-   The third design is used. It still misses 5 mV at cm 0.07 at tt and ff_hot, and its pull-up raises the reset-state input capacitance from 11.8 to 18.7 fF, which is why the top-plate parasitic grew past two units.
+Kick above vdd at release
+   Resets on xn and xp (the first sizing of this design) let dp and dn, rising by 0.4 V in 50 ps, lift those nodes to 1.45 V at tt through the latch inputs' gate-drain capacitance. Those resets were removed, and xn and xp now precharge through the cross-coupled NMOS to about vdd - Vthn.
+
+Dip of dp and dn below ground
+   With a clocked latch tail, the tail node floated to about 0.2 V in reset and, once the tail device turned on, pulled dp and dn to -0.1 V through the latch inputs' gate-source capacitance. The latch inputs now go straight to vss. The charge from the 1 um dp and dn resets still takes them to about -0.05 V at release.
+
+Edge overshoot at ff_hot (open)
+   At ff_hot, vdd is 1.32 V, the same as the device voltage limit, so any overshoot past a rail fails comparator_voltage. cmp_en from the enable buffer reaches 1.345 V and enb 1.359 V at release, through the gate-drain capacitance of the driving inverters, which gives 1.357 V on xmen_n. The same overshoot comes from the reset loop's cmp_en buffer in the macro.
 
 Loser output dip (open)
    The losing comparator output dips to about 0.6 vdd before the reset. The NAND valid and the slices read it correctly in every run so far, but it leaves little margin.

@@ -73,7 +73,7 @@ save en1 en2 en3 en4 p1 n1 p2 n2 p3 n3 p4 n4 vdd_src
 save x1.supply vc1 x2.supply vc2 x3.supply vc3 x4.supply vc4
 save vcin1#branch vcin2#branch vcin3#branch vcin4#branch
 foreach k 1 2 3 4
-  save x{$k}.topp x{$k}.topn x{$k}.xdut.enb x{$k}.xdut.tail x{$k}.xdut.dp x{$k}.xdut.dn x{$k}.xdut.xn x{$k}.xdut.xp
+  save x{$k}.topp x{$k}.topn x{$k}.xdut.enb x{$k}.xdut.kick x{$k}.xdut.tail x{$k}.xdut.dp x{$k}.xdut.dn x{$k}.xdut.ltail x{$k}.xdut.xn x{$k}.xdut.xp
 end
 tran 2p 6n 0 5p
 let i1 = (v(x1.supply) - v(vc1)) / 0.5
@@ -145,29 +145,37 @@ foreach k 1 2 3 4
   let c_vdd = v(vc$k)
   let c_vss = 0 * c_vdd
   let c_enb = v(x{$k}.xdut.enb)
+  let c_kick = v(x{$k}.xdut.kick)
   let c_tail = v(x{$k}.xdut.tail)
   let c_dp = v(x{$k}.xdut.dp)
   let c_dn = v(x{$k}.xdut.dn)
+  let c_ltail = v(x{$k}.xdut.ltail)
   let c_xn = v(x{$k}.xdut.xn)
   let c_xp = v(x{$k}.xdut.xp)
 
   * drain, gate and source of each device
-  let stress_xmen_n = stress(c_enb, c_cmp_en, c_vss)
-  let stress_xmen_p = stress(c_enb, c_cmp_en, c_vdd)
+  let stress_xmi_n = stress(c_enb, c_cmp_en, c_vss)
+  let stress_xmi_p = stress(c_enb, c_cmp_en, c_vdd)
+  let stress_xmk_n = stress(c_kick, c_enb, c_vss)
+  let stress_xmk_p = stress(c_kick, c_enb, c_vdd)
+  let stress_xmpu = stress(c_tail, c_cmp_en, c_vdd)
   let stress_xmtail = stress(c_tail, c_enb, c_vdd)
-  let stress_xmin_p = stress(c_dp, c_inp, c_tail)
-  let stress_xmin_n = stress(c_dn, c_inn, c_tail)
-  let stress_xmrst_p = stress(c_dp, c_enb, c_vss)
-  let stress_xmrst_n = stress(c_dn, c_enb, c_vss)
-  let stress_xmlat_n = stress(c_xn, c_dn, c_vss)
-  let stress_xmlat_p = stress(c_xp, c_dp, c_vss)
-  let stress_xmcc_nn = stress(c_cmpn, c_cmpp, c_xn)
-  let stress_xmcc_np = stress(c_cmpp, c_cmpn, c_xp)
-  let stress_xmcc_pn = stress(c_cmpn, c_cmpp, c_vdd)
-  let stress_xmcc_pp = stress(c_cmpp, c_cmpn, c_vdd)
-  let stress_xmrst_on = stress(c_cmpn, c_cmp_en, c_vdd)
-  let stress_xmrst_op = stress(c_cmpp, c_cmp_en, c_vdd)
-  foreach device xmen_n xmen_p xmtail xmin_p xmin_n xmrst_p xmrst_n xmlat_n xmlat_p xmcc_nn xmcc_np xmcc_pn xmcc_pp xmrst_on xmrst_op
+  let stress_xm1 = stress(c_dp, c_inp, c_tail)
+  let stress_xm2 = stress(c_dn, c_inn, c_tail)
+  let stress_xmr1 = stress(c_dp, c_enb, c_vss)
+  let stress_xmr2 = stress(c_dn, c_enb, c_vss)
+  let stress_xm5 = stress(c_ltail, c_cmp_en, c_vss)
+  let stress_xm3 = stress(c_xn, c_dn, c_ltail)
+  let stress_xm4 = stress(c_xp, c_dp, c_ltail)
+  let stress_xm6 = stress(c_cmpn, c_cmpp, c_xn)
+  let stress_xm7 = stress(c_cmpp, c_cmpn, c_xp)
+  let stress_xm8 = stress(c_cmpn, c_cmpp, c_vdd)
+  let stress_xm9 = stress(c_cmpp, c_cmpn, c_vdd)
+  let stress_xm10 = stress(c_cmpn, c_cmp_en, c_vdd)
+  let stress_xm11 = stress(c_cmpp, c_cmp_en, c_vdd)
+  let stress_xm12 = stress(c_xn, c_cmp_en, c_vdd)
+  let stress_xm13 = stress(c_xp, c_cmp_en, c_vdd)
+  foreach device xmi_n xmi_p xmk_n xmk_p xmpu xmtail xm1 xm2 xmr1 xmr2 xm5 xm3 xm4 xm6 xm7 xm8 xm9 xm10 xm11 xm12 xm13
     if stress_$device > worst
       let worst = stress_$device
       set worst_device = $device

@@ -1,41 +1,47 @@
-* umbra_comparator: PMOS-input dynamic preamplifier into a StrongArm latch
+* umbra_comparator: PMOS-input dynamic preamplifier with a kicked tail, into a StrongArm latch
 
 .subckt umbra_comparator inp inn cmp_en cmpp cmpn vdd vss
 
-* enable inverter
-xmen_n enb cmp_en vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmen_p enb cmp_en vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* enable and kick inverters
+xmi_n enb cmp_en vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmi_p enb cmp_en vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmk_n kick enb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmk_p kick enb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * preamp tail
-* The tail has no reset device. In reset the pair drains it towards cm + |Vth|
-* and stops, so nothing conducts and the pair starts near its threshold.
-* The switch width is set by ss_cold at cm 0.5, where the tail must sit within
-* about 60 mV of vdd.
-xmtail tail enb vdd vdd sg13_lv_pmos w=3.6u l=0.13u ad=0.684p as=1.22p pd=4.36u ps=8.56u ng=2
+* During reset a weak pull-up holds the tail one pair Vsg above the input common
+* mode, with dp and dn grounded. At release the kick capacitor lifts it by a fixed
+* step, so the pair starts with the same small overdrive at cm 0.07 as at cm 0.5
+* and keeps its gain. The small switch only tops up the charge for the latch.
+xmpu tail cmp_en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xck tail kick cap_cmim w=5u l=5u
+xmtail tail enb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * input pair and reset
-* Wells on vdd. The body effect raises |Vth| at cm 0.057, which keeps the pair
-* saturated while dp and dn pass the latch threshold.
-xmin_p dp inp tail vdd sg13_lv_pmos w=12u l=0.3u ad=2.28p as=3.18p pd=13.5u ps=20.1u ng=4
-xmin_n dn inn tail vdd sg13_lv_pmos w=12u l=0.3u ad=2.28p as=3.18p pd=13.5u ps=20.1u ng=4
-xmrst_p dp enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmrst_n dn enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* Wells on vdd, not on the tail. The body effect raises |Vth| at cm 0.07, which keeps
+* the pair saturated up to dp and dn of about 0.55 V, and the tail loses the well
+* capacitance that would swallow the kick.
+xm1 dp inp tail vdd sg13_lv_pmos w=10u l=0.3u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xm2 dn inn tail vdd sg13_lv_pmos w=10u l=0.3u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xmr1 dp enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmr2 dn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* latch inputs
-* No clocked tail: dp and dn start at 0 V, so the preamp outputs time the latch.
-xmlat_n xn dn vss vss sg13_lv_nmos w=4u l=0.3u ad=0.76p as=1.36p pd=4.76u ps=9.36u ng=2
-xmlat_p xp dp vss vss sg13_lv_nmos w=4u l=0.3u ad=0.76p as=1.36p pd=4.76u ps=9.36u ng=2
+* latch tail and inputs
+* 1.8 um2 each, because the latch inputs set most of the offset left at cm 0.07
+xm5 ltail cmp_en vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm3 xn dn ltail vss sg13_lv_nmos w=6u l=0.3u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xm4 xp dp ltail vss sg13_lv_nmos w=6u l=0.3u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * cross-coupled pairs
-xmcc_nn cmpn cmpp xn vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmcc_np cmpp cmpn xp vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmcc_pn cmpn cmpp vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmcc_pp cmpp cmpn vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm6 cmpn cmpp xn vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm7 cmpp cmpn xp vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm8 cmpn cmpp vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm9 cmpp cmpn vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* output reset
-* xn and xp have no reset of their own. A PMOS there lets the rising dp and dn
-* kick them about 0.25 V above vdd; through the cross-coupled NMOS they stop
-* near vdd - Vthn.
-xmrst_on cmpn cmp_en vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmrst_op cmpp cmp_en vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* latch reset
+* Inner resets are 1 um because xn, xp and ltail carry the larger inputs' junctions.
+xm10 cmpn cmp_en vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm11 cmpp cmp_en vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm12 xn cmp_en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm13 xp cmp_en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends umbra_comparator

@@ -35,16 +35,16 @@ Offset at low common mode (open)
    3. A kicked preamp tail: in reset a weak pull-up held the tail one pair Vsg above the input common mode, and at release a 38 fF cap_cmim lifted it by a fixed step. This gave 5.10 mV at tt and 6.20 mV at ff_hot at cm 0.057, but the pull-up drew 34 uW through the whole reset, added 7 fF of reset-state input capacitance, and the kick took the tail 56 mV above vdd at tt and 129 mV at ss_cold.
    4. No static path and no kick: the tail floats in reset and the pair drains it to near its own threshold, and the latch has no clocked tail, so dp and dn time it. With a 1 um / 0.3 um tail switch the offset was 2.3 mV at cm 0.5 and 2.3 to 2.5 mV at cm 0.057 at tt (16 samples), but ss_cold at cm 0.5 did not decide within 1.3 ns. A 38 fF kick on the floating tail did not help, because the kick pulls the tail down by the same step at every reset, so in a running loop it gives no net charge. A 3.6 um / 0.13 um switch meets 0.73 ns at ss_cold, but the offset at cm 0.057 rises to 5.63 mV at tt, 4.24 mV at ss_cold and 8.53 mV at ff_hot (2.61, 1.85 and 4.26 mV at cm 0.5, 30 samples each). It also returns code 63 for the mid-code input of code 64 at ss_cold, so it is not used.
 
-   The pair's own mismatch is now the largest term. A bench with mismatch on the pair alone gives most of the total, because the 2 nm length mismatch of a 0.3 um device is divided by a low gm/Id once the current is high. A tail current that stays nearly constant over the common mode, with its headroom at ss_cold, is the open problem.
+   The third design stays in use, because the fourth breaks the MSB check and raises the offset at cm 0.057. The third design's figures at cm 0.057 in the present offset bench are not yet run at 30 samples. In the fourth design the pair's own mismatch is the largest term. A bench with mismatch on the pair alone gives most of the total, because the 2 nm length mismatch of a 0.3 um device is divided by a low gm/Id once the current is high. A tail current that stays nearly constant over the common mode, with its headroom at ss_cold, is the open problem.
 
-Kick above vdd at release
-   Resets on xn and xp (the first sizing of this design) let dp and dn, rising by 0.4 V in 50 ps, lift those nodes to 1.45 V at tt through the latch inputs' gate-drain capacitance. Those resets were removed, and xn and xp now precharge through the cross-coupled NMOS to about vdd - Vthn.
+Kick above vdd at release (open)
+   The resets on xn and xp let dp and dn, rising by about 0.4 V in 50 ps, lift those nodes above vdd through the latch inputs' gate-drain capacitance. In the design in use this puts 1.40 V at tt and 1.47 V at ff_hot across xm4 (1.31 V at ss_cold). The fourth offset attempt removed those resets and let xn and xp precharge through the cross-coupled NMOS to about vdd - Vthn, which gave 1.30 V at tt.
 
 Dip of dp and dn below ground
-   With a clocked latch tail, the tail node floated to about 0.2 V in reset and, once the tail device turned on, pulled dp and dn to -0.1 V through the latch inputs' gate-source capacitance. The latch inputs now go straight to vss. The charge from the 1 um dp and dn resets still takes them to about -0.05 V at release.
+   In the fourth offset attempt, with a clocked latch tail, the tail node floated to about 0.2 V in reset and, once the tail device turned on, pulled dp and dn to -0.1 V through the latch inputs' gate-source capacitance. Taking the latch inputs straight to vss removed that, and the charge from 1 um dp and dn resets still took them to about -0.05 V at release.
 
 Edge overshoot at ff_hot (open)
-   At ff_hot, vdd is 1.32 V, the same as the device voltage limit, so any overshoot past a rail fails comparator_voltage. cmp_en from the enable buffer reaches 1.345 V and enb 1.359 V at release, through the gate-drain capacitance of the driving inverters, which gives 1.357 V on xmen_n. The same overshoot comes from the reset loop's cmp_en buffer in the macro.
+   At ff_hot, vdd is 1.32 V, the same as the device voltage limit, so any overshoot past a rail fails comparator_voltage. In the fourth offset attempt, cmp_en from the enable buffer reached 1.345 V and enb 1.359 V at release, through the gate-drain capacitance of the driving inverters, which gave 1.357 V on its enable inverter. The same overshoot comes from the reset loop's cmp_en buffer in the macro.
 
 Loser output dip (open)
    The losing comparator output dips to about 0.6 vdd before the reset. The NAND valid and the slices read it correctly in every run so far, but it leaves little margin.

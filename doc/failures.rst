@@ -32,7 +32,7 @@ Offset at low common mode (open)
 
    1. First cut, and narrower or current-limited preamp tails, smaller cross-coupled devices and no inner-node resets: the latch input's share of the offset stayed at 0.6 to 0.8 of its own mismatch at cm 0.07 (13.5 mV at tt), and the slower variants missed the 0.75 ns release-to-decision target at ss_cold.
    2. A PMOS-input StrongArm latch enabled a few gates after the preamp: the latch's tail kick threw dp and dn up by 0.35 V, a stronger preamp drove them to vdd before the latch acted, cancelling capacitors gave the wrong sign at cm 0.5, and the variant that decided correctly took 0.65 ns at tt and found no flip in half of its offset samples.
-   3. A kicked preamp tail: in reset a weak pull-up held the tail one pair Vsg above the input common mode, and at release a 38 fF cap_cmim lifted it by a fixed step. This gave 5.10 mV at tt and 6.20 mV at ff_hot at cm 0.057, but the pull-up drew 34 uW through the whole reset, added 7 fF of reset-state input capacitance, and the kick took the tail 56 mV above vdd at tt and 129 mV at ss_cold.
+   3. A kicked preamp tail: in reset a weak pull-up held the tail one pair Vsg above the input common mode, and at release a 38 fF cap_cmim lifted it by a fixed step. This gave 5.10 mV at tt at cm 0.057 and 6.20 mV at ff_hot at cm 0.07, but the pull-up drew 34 uW through the whole reset, added 7 fF of reset-state input capacitance, and the kick took the tail 56 mV above vdd at tt and 129 mV at ss_cold.
    4. No static path and no kick: the tail floats in reset and the pair drains it to near its own threshold, and the latch has no clocked tail, so dp and dn time it. With a 1 um / 0.3 um tail switch the offset was 2.3 mV at cm 0.5 and 2.3 to 2.5 mV at cm 0.057 at tt (16 samples), but ss_cold at cm 0.5 did not decide within 1.3 ns. A 38 fF kick on the floating tail did not help, because the kick pulls the tail down by the same step at every reset, so in a running loop it gives no net charge. A 3.6 um / 0.13 um switch meets 0.73 ns at ss_cold, but the offset at cm 0.057 rises to 5.63 mV at tt, 4.24 mV at ss_cold and 8.53 mV at ff_hot (2.61, 1.85 and 4.26 mV at cm 0.5, 30 samples each). It also returns code 63 for the mid-code input of code 64 at ss_cold, so it is not used.
 
    The third design stays in use, because the fourth breaks the MSB check and raises the offset at cm 0.057. The third design's figures at cm 0.057 in the present offset bench are not yet run at 30 samples. In the fourth design the pair's own mismatch is the largest term. A bench with mismatch on the pair alone gives most of the total, because the 2 nm length mismatch of a 0.3 um device is divided by a low gm/Id once the current is high. A tail current that stays nearly constant over the common mode, with its headroom at ss_cold, is the open problem.

@@ -242,7 +242,7 @@ mos xm39  n 1.6   0.13 2  x2      x1      x2_m
 mos xm40  n 1.6   0.13 2  x2_m    enb     vss
 mos xm73  p 0.3  0.13 1  trimb0  trim0   vdd
 mos xm74  n 0.3  0.13 1  trimb0  trim0   vss
-mos xm75  n 1     0.13 2  x2      trim0   s
+mos xm75  n 2    0.13 2  x2      trim0   s
 mos xm76  p 1     0.13 2  x2      trimb0  s
 
 # stages 3 and 4, tap 1
@@ -257,7 +257,7 @@ mos xm47  n 1.6   0.13 2  x4      x3      x4_m
 mos xm48  n 1.6   0.13 2  x4_m    enb     vss
 mos xm77  p 0.3  0.13 1  trimb1  trim1   vdd
 mos xm78  n 0.3  0.13 1  trimb1  trim1   vss
-mos xm79  n 1     0.13 2  x4      trim1   s
+mos xm79  n 2    0.13 2  x4      trim1   s
 mos xm80  p 1     0.13 2  x4      trimb1  s
 
 # stages 5 and 6, default tap
@@ -272,7 +272,7 @@ mos xm55  n 1.6   0.13 2  x6      x5      x6_m
 mos xm56  n 1.6   0.13 2  x6_m    enb     vss
 mos xm81  n 0.3  0.13 1  sel2b   trim2   vss
 mos xm82  n 0.3  0.13 1  sel2b   none    vss
-mos xm83  n 1     0.13 2  x6      sel2    s
+mos xm83  n 2    0.13 2  x6      sel2    s
 mos xm84  p 1     0.13 2  x6      sel2b   s
 
 # stages 7 and 8, tap 3
@@ -287,7 +287,7 @@ mos xm63  n 1.6   0.13 2  x8      x7      x8_m
 mos xm64  n 1.6   0.13 2  x8_m    enb     vss
 mos xm85  p 0.3  0.13 1  trimb3  trim3   vdd
 mos xm86  n 0.3  0.13 1  trimb3  trim3   vss
-mos xm87  n 1     0.13 2  x8      trim3   s
+mos xm87  n 2    0.13 2  x8      trim3   s
 mos xm88  p 1     0.13 2  x8      trimb3  s
 
 # stages 9 and 10, tap 4
@@ -302,7 +302,7 @@ mos xm71  n 1.6   0.13 2  x10     x9      x10_m
 mos xm72  n 1.6   0.13 2  x10_m   enb     vss
 mos xm89  p 0.3  0.13 1  trimb4  trim4   vdd
 mos xm90  n 0.3  0.13 1  trimb4  trim4   vss
-mos xm91  n 1     0.13 2  x10     trim4   s
+mos xm91  n 2    0.13 2  x10     trim4   s
 mos xm92  p 1     0.13 2  x10     trimb4  s
 
 # tracks

@@ -6,13 +6,14 @@ set ports {pin pinb pout poutb valid validb startb cmppb cmpnb nodea ctlp ctln b
 
 # channel tracks, top to bottom, each shared by nets that lie side by side
 set tracks {
-    {sh_a sh_c poutb pinb vref of_a os_a}
+    {sh_a sh_c poutb vref of_a os_a}
     {shm en_a ctlp bp2 bn2 eoc_clk}
     {pin cmpnb cmppb sp bitn botn om os}
     {valid en ctln done_s bp1 bn1 eoc_clkb dout}
     {pout gp bitp omb osb}
     {sh_b validb enb botp}
     {startb sh_d en_b en_c gn sn nodea of_b os_b}
+    {pinb}
 }
 
 # rows
@@ -154,16 +155,16 @@ mos xm11 n 0.5  0.13 1  poutb   pout    vss
 
 # enable AOI and its inverter
 group
-mos xm12 p 1    0.13 1  en_a    pin     vdd
-mos xm13 p 1    0.13 1  en_a    poutb   vdd
-mos xm14 p 1    0.13 1  en      pinb    en_a
-mos xm15 p 1    0.13 1  en      pout    en_a
-mos xm16 n 0.5  0.13 1  en      pin     en_b
-mos xm17 n 0.5  0.13 1  en_b    poutb   vss
-mos xm18 n 0.5  0.13 1  en      pinb    en_c
-mos xm19 n 0.5  0.13 1  en_c    pout    vss
-mos xm20 p 1    0.13 1  enb     en      vdd
-mos xm21 n 0.5  0.13 1  enb     en      vss
+mos xm12  p 2    0.13 2  en_a    pin     vdd
+mos xm13  p 2    0.13 2  en_a    poutb   vdd
+mos xm14  p 2    0.13 2  en      pinb    en_a
+mos xm15  p 2    0.13 2  en      pout    en_a
+mos xm16  n 1    0.13 1  en      pin     en_b
+mos xm17  n 1    0.13 1  en_b    poutb   vss
+mos xm18  n 1    0.13 1  en      pinb    en_c
+mos xm19  n 1    0.13 1  en_c    pout    vss
+mos xm20  p 4    0.13 2  enb     en      vdd
+mos xm21  n 2    0.13 1  enb     en      vss
 
 # latch input gates
 group

@@ -164,14 +164,14 @@ proc group {} {
 
 # valid NAND and buffers
 group
-mos xm1   p 1    0.13 1  validx  cmpp    vdd
-mos xm2   p 1    0.13 1  validx  cmpn    vdd
-mos xm3   n 1    0.13 1  validx  cmpp    valid_s
-mos xm4   n 1    0.13 1  valid_s cmpn    vss
-mos xm5   p 3    0.13 2  validb  validx  vdd
-mos xm6   n 1.5  0.13 1  validb  validx  vss
-mos xm7   p 3    0.13 2  valid   validb  vdd
-mos xm8   n 1.5  0.13 1  valid   validb  vss
+mos xm1   p 2    0.13 2  validx  cmpp    vdd
+mos xm2   p 2    0.13 2  validx  cmpn    vdd
+mos xm3   n 2    0.13 1  validx  cmpp    valid_s
+mos xm4   n 2    0.13 1  valid_s cmpn    vss
+mos xm5   p 6    0.13 4  validb  validx  vdd
+mos xm6   n 3    0.13 2  validb  validx  vss
+mos xm7   p 6    0.13 4  valid   validb  vdd
+mos xm8   n 3    0.13 2  valid   validb  vss
 
 # comparator output inverters
 group

@@ -4,10 +4,10 @@
 
 * Main switch at minimum length. Longer devices leak more here (reverse short-channel
 * effect), and 8 um keeps the ff_hot leakage inside the feedthrough budget.
-xmsw top gate vin vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmsw top gate vin vss sg13_lv_nmos w=8u l=0.13u ad=1.36p as=2.72p pd=0.68u ps=9.36u
 
 * dummy, always off, couples the other input onto top with the main switch's own Cds
-xmdum top vss vinx vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmdum top vss vinx vss sg13_lv_nmos w=8u l=0.13u ad=1.36p as=2.72p pd=0.68u ps=9.36u
 
 * boost capacitor, 18 um square, 490 fF
 xcb ctop cbot cap_cmim w=18u l=18u

@@ -80,3 +80,12 @@ Extracted latch twice as slow as its schematic
 
 Temporizer twice as slow once drawn (open)
    The first umbra_reset_loop layout put the five tap pass gates together at the end of the line, so each even stage node ran the length of the line with 14 to 18 fF of wiring. The default tap took 1.88 ns from cmp_en falling to the pull-up's gate falling at tt, against 0.73 ns on the schematic, and did not fire within the bench at ss_cold. Each pass gate now sits beside its stage, and the trim, select, run and stop nets run on tracks over the PMOS row, which halves the channel to seven tracks. A stage node now carries 4 to 9 fF and s 35 fF, and the default tap takes 1.53 ns at tt, 2.29 ns at ss_cold and 1.22 ns at ff_hot (limit 1.2 ns, schematic 0.73, 1.02 and 0.61 ns). The stages drive about 2 fF each on the schematic, so the wiring sets their delay. Halving every extracted capacitance of the earlier layout still gave 1.15 ns at tt, and its trim1 tap gave 1.29 ns at tt and 1.95 ns at ss_cold, so the line has to be resized for its wiring (shorter channels or fewer stages to the default tap) rather than redrawn.
+
+Comparator input pair into the well tap
+   The 10 um input devices were first drawn as two fingers of 2.5 um per unit, which reached the NWell tap at the top of the 2 um row and broke pSD, Cont and nBuLay rules in 46 places. The comparator's PMOS row is 0.5 um taller.
+
+Comparator offset from its wiring
+   The first comparator layout drew every latch pair as A B A B B A B A, kept one track per net in a plain order and put the kick track beside xn. The extracted comparator decided the wrong way with 1 LSB at cm 0.5 at ff_hot, and a sweep at tt put its offset at about 4.5 mV, with 30.4 fF of wiring on cmpn against 27.1 fF on cmpp and 4.5 fF from kick to xn. The right half is now the mirror image of the left with each latch pair's devices swapped, so cmpn, xn and the input resets are drawn as the mirror images of cmpp, xp and their partners, the kick track runs only beside the capacitor, and the channel order was chosen among the nested orders by the extracted offset, which is now -0.6 mV at cm 0.5 and 0.3 mV at cm 0.07 (tt). The input pair stays A B B A, so dp and dn still differ by about 0.7 fF.
+
+Comparator stalls at ss_cold once wired (open)
+   With 1 LSB at cm 0.5 at ss_cold the extracted comparator does not decide within the 1.3 ns compare phase of cmp_release, while at tt it takes 0.50 ns and at ff_hot 0.37 ns (schematic 0.28, 0.60 and 0.24 ns). The preamp outputs dp and dn carry 14 to 15 fF of wiring. On the schematic at ss_cold, every 3 fF added to dp and dn adds about 0.17 ns at cm 0.5 (0.77 ns with 3 fF, 1.35 ns with 15 fF), while removing the wiring on dp and dn alone from the extracted netlist brings that case back to 0.65 ns. The preamp has to be sized for 15 fF on each output.

@@ -207,10 +207,11 @@ proc measure::decision {ctlp ctln vdd} {
 }
 
 # Everything measured in one window, as a dict:
-#   start end eoc slack code decisions bits latch_code
+#   start end eoc slack code decisions bits latch_code setup
 # eoc is "" when eoc never rose inside the window, code is "" when a pin is
 # mid-level, latch_code is "" when a latch is unresolved. slack is negative
 # (minus the window length) unless eoc rose and pins and latches agree.
+# setup is "" when eoc never rose or no pin crossed vdd/2 in the window.
 proc measure::conversion {record vdd window {names {}}} {
     set names [dict merge [default_names] $names]
     lassign $window start end
@@ -256,8 +257,27 @@ proc measure::conversion {record vdd window {names {}}} {
     } else {
         set slack [expr {$end - $eoc}]
     }
+
+    # Setup of the pins to eoc, from the last pin crossing in the window.
+    # A pin that crosses after eoc gives a negative setup.
+    set setup ""
+    if {$eoc ne ""} {
+        set last ""
+        foreach pin [dict get $names pins] {
+            foreach direction {rise fall} {
+                foreach t [crossings $record $pin [expr {$vdd / 2.0}] $direction] {
+                    if {$t > $start && $t <= $end && ($last eq "" || $t > $last)} {
+                        set last $t
+                    }
+                }
+            }
+        }
+        if {$last ne ""} {
+            set setup [expr {$eoc - $last}]
+        }
+    }
     return [dict create start $start end $end eoc $eoc slack $slack code $code \
-        decisions $decisions bits $bits latch_code $latch_code]
+        decisions $decisions bits $bits latch_code $latch_code setup $setup]
 }
 
 proc measure::default_names {} {
@@ -289,6 +309,22 @@ proc measure::least {conversions key} {
         if {$result eq "" || $value < $result} {
             set result $value
         }
+    }
+    return $result
+}
+
+# Smallest pin setup to eoc over the conversions whose pins moved; a list
+# in which no pin moved fails.
+proc measure::least_setup {conversions} {
+    set result ""
+    foreach conversion $conversions {
+        set value [dict get $conversion setup]
+        if {$value ne "" && ($result eq "" || $value < $result)} {
+            set result $value
+        }
+    }
+    if {$result eq ""} {
+        error "no conversion moved a pin before its eoc"
     }
     return $result
 }
@@ -413,6 +449,95 @@ proc measure::bisect {decide low high resolution} {
         error "the decision is still 0 at the high end $high"
     }
     return [expr {($low + $high) / 2.0}]
+}
+
+# Comparator releases
+
+# Times cmp_en crosses half rising (releases) after the first clk fall,
+# and falling (resets) after the first release; count of each is required.
+proc measure::releases {record half count {clock v(clk)} {enable v(cmp_en)}} {
+    set start [lindex [crossings $record $clock $half fall] 0]
+    if {$start eq ""} {
+        error "clk never falls"
+    }
+    set rises {}
+    set falls {}
+    foreach t [crossings $record $enable $half rise] {
+        if {$t > $start} {
+            lappend rises $t
+        }
+    }
+    foreach t [crossings $record $enable $half fall] {
+        if {[llength $rises] && $t > [lindex $rises 0]} {
+            lappend falls $t
+        }
+    }
+    if {[llength $rises] != $count || [llength $falls] != $count} {
+        error "expected $count releases and $count resets, found [llength $rises] and [llength $falls]"
+    }
+    return [list $rises $falls]
+}
+
+# Longest release-to-release time (cycle), shortest reset (window) and the
+# time from the clk fall to eoc rising, for one conversion of eight
+# decisions. A missing release or eoc fails.
+proc measure::cycle_summary {record half {eoc v(eoc)}} {
+    lassign [releases $record $half 8] rises falls
+    set cycle 0.0
+    set window ""
+    for {set k 0} {$k < 7} {incr k} {
+        set cycle [expr {max($cycle, [lindex $rises $k+1] - [lindex $rises $k])}]
+        set low [expr {[lindex $rises $k+1] - [lindex $falls $k]}]
+        if {$window eq "" || $low < $window} {
+            set window $low
+        }
+    }
+    set start [lindex [crossings $record v(clk) $half fall] 0]
+    set done ""
+    foreach t [crossings $record $eoc $half rise] {
+        if {$t > $start} {
+            set done [expr {$t - $start}]
+            break
+        }
+    }
+    if {$done eq ""} {
+        error "eoc never rises after clk falls"
+    }
+    return [dict create cycle $cycle window $window eoc $done]
+}
+
+# Least growth between neighbours of a list ordered by trim step.
+proc measure::least_step {values} {
+    if {[llength $values] < 2} {
+        error "a step needs at least two values"
+    }
+    set result ""
+    foreach a [lrange $values 0 end-1] b [lrange $values 1 end] {
+        if {$result eq "" || $b - $a < $result} {
+            set result [expr {$b - $a}]
+        }
+    }
+    return $result
+}
+
+# Sum of ngspice's analysis times in a run log, which must hold count of them.
+proc measure::analysis_seconds {path count} {
+    if {![file isfile $path]} {
+        error "run log $path does not exist"
+    }
+    set channel [open $path r]
+    set log [read $channel]
+    close $channel
+    set total 0.0
+    set found 0
+    foreach {match seconds} [regexp -all -inline {Total analysis time \(seconds\) = (\S+)} $log] {
+        set total [expr {$total + $seconds}]
+        incr found
+    }
+    if {$found != $count} {
+        error "$path holds $found analysis times, not $count"
+    }
+    return $total
 }
 
 # Settling

@@ -18,6 +18,15 @@ Bit cycle cut short at ss_cold
 MSB settling measured on the wrong edge
    The first bitcycle measurement took bit 2's switching as the first time botp2 left vref after the MSB step. The MSB step itself kicks botp2 down to about 0.5 V through the array, so the settling time read 1.5 ns. Bit 2 is now taken to switch when botp2 leaves vref by 1% after the next release, which gives 0.67 ns at tt, -40 C.
 
+Tap node left floating
+   The first reset_loop had pass gates on the taps of stages 2, 4, 6 and 8 only, so trim4 selected nothing, and a word with no bit set left the tap node s floating, which can stall a conversion. The stage-10 gate was added, and a NOR of the other four trim bits now turns on the default tap (trim2) as well. The trim bench runs every one-hot word, the empty word and trim0 with trim4 at every corner, and the reset window grows by 80 ps or more a step at tt.
+
+Output pins
+-----------
+
+Data pins after eoc
+   eoc was two inverters after the output flip-flops' clock, while a pin moves through a pass gate and an inverter into its 20 fF load, so the pins crossed 50% up to 160 ps after eoc rose (ss_cold). eoc now runs through six more inverters with 0.25 um channels, which track the pins over the corners. The msb bench gives 0.27, 0.31 and 0.26 ns of setup at tt, ss_cold and ff_hot on the schematic, against the 0.1 ns that the eoc_setup row asks for.
+
 Comparator
 ----------
 
@@ -28,23 +37,33 @@ Slow reset
    The outputs took 0.215 ns to reset at tt with 1 um reset devices. 2 um devices give 0.139 ns.
 
 Offset at low common mode (open)
-   The offset sigma is 13.5 mV at cm 0.07 at tt (30 samples), against the specification's 5 mV. The PMOS pair stays saturated only while its drains are below cm + |Vthp|, about 0.31 V at tt, but the NMOS latch inputs conduct only above their threshold, so at cm 0.07 the pair is in triode when the latch acts and the latch's own mismatch sets the offset. At ff_hot the pair's large overdrive gives the same result at cm 0.5 (9.1 mV). Two recorded attempts did not fix it:
+   The offset sigma must stay under the specification's 5 mV at cm 0.5 and at cm 0.057, where the last decision sits. The PMOS pair stays saturated only while its drains are below about cm + |Vthp|, and the NMOS latch inputs need dp and dn near their threshold before they conduct, so at cm 0.057 the preamp's gain at the moment the latch acts is small. A current-starved pair keeps its gain there, but at ss_cold and cm 0.5 the pair needs about 0.55 V of Vsg at 20 uA, so the tail must sit within about 60 mV of vdd, and only a wide switch gets it there. The same switch then passes several times more current at cm 0.057, which pushes the pair towards triode and low gm/Id. Four recorded attempts:
 
-   1. First cut, and narrower or current-limited preamp tails, smaller cross-coupled devices and no inner-node resets: the latch input's share of the offset stayed at 0.6 to 0.8 of its own mismatch at cm 0.07, and the slower variants missed the 0.75 ns release-to-decision target at ss_cold.
-   2. A PMOS-input StrongArm latch enabled a few gates after the preamp: the latch's tail kick threw dp and dn up by 0.35 V, a stronger preamp drove them to vdd before the latch acted, cancelling capacitors gave the wrong sign at cm 0.5, and the variant that decided correctly took 0.65 ns at tt (limit 0.45 ns) and found no flip in half of its offset samples.
+   1. First cut, and narrower or current-limited preamp tails, smaller cross-coupled devices and no inner-node resets: the latch input's share of the offset stayed at 0.6 to 0.8 of its own mismatch at cm 0.07 (13.5 mV at tt), and the slower variants missed the 0.75 ns release-to-decision target at ss_cold.
+   2. A PMOS-input StrongArm latch enabled a few gates after the preamp: the latch's tail kick threw dp and dn up by 0.35 V, a stronger preamp drove them to vdd before the latch acted, cancelling capacitors gave the wrong sign at cm 0.5, and the variant that decided correctly took 0.65 ns at tt and found no flip in half of its offset samples.
+   3. A kicked preamp tail: in reset a weak pull-up held the tail one pair Vsg above the input common mode, and at release a 38 fF cap_cmim lifted it by a fixed step. This gave 5.10 mV at tt at cm 0.057 and 6.20 mV at ff_hot at cm 0.07, but the pull-up drew 34 uW through the whole reset, added 7 fF of reset-state input capacitance, and the kick took the tail 56 mV above vdd at tt and 129 mV at ss_cold.
+   4. No static path and no kick: the tail floats in reset and the pair drains it to near its own threshold, and the latch has no clocked tail, so dp and dn time it. With a 1 um / 0.3 um tail switch the offset was 2.3 mV at cm 0.5 and 2.3 to 2.5 mV at cm 0.057 at tt (16 samples), but ss_cold at cm 0.5 did not decide within 1.3 ns. A 38 fF kick on the floating tail did not help, because the kick pulls the tail down by the same step at every reset, so in a running loop it gives no net charge. A 3.6 um / 0.13 um switch meets 0.73 ns at ss_cold, but the offset at cm 0.057 rises to 5.63 mV at tt, 4.24 mV at ss_cold and 8.53 mV at ff_hot (2.61, 1.85 and 4.26 mV at cm 0.5, 30 samples each). It also returns code 63 for the mid-code input of code 64 at ss_cold, so it is not used.
 
-   3. A kicked preamp tail: during reset a weak pull-up holds the tail one pair Vsg above the input common mode, and at release a 38 fF cap_cmim lifts it by a fixed step, so the pair starts with a similar small overdrive at both common modes. The pair's wells moved to vdd, which keeps it saturated up to about 0.55 V at cm 0.07, and the latch inputs grew to 6 um / 0.3 um, which were the largest remaining term. This brought the offset at cm 0.07 to 5.03 mV at tt (30 samples with reltol 1e-4, and 5.003 mV in the sign-off run with reltol 1e-3), 5.48 mV at ff_hot and 4.47 mV at ss_cold (10 samples each), and to 2.1 to 3.8 mV at cm 0.5, within the speed targets (0.65 ns at ss_cold). Along the way a 38 fF kick with the wells on the tail drove dp and dn into triode, a kick without a tail switch ran out of charge once the larger latch inputs loaded dp and dn (0.53 to 0.71 ns), and the larger input junctions slowed the reset to 0.25 ns at ss_cold until the inner resets were widened to 1 um.
+   The third design stays in use, because the fourth breaks the MSB check and raises the offset at cm 0.057. The third design's figures at cm 0.057 in the present offset bench are not yet run at 30 samples. In the fourth design the pair's own mismatch is the largest term. A bench with mismatch on the pair alone gives most of the total, because the 2 nm length mismatch of a 0.3 um device is divided by a low gm/Id once the current is high. A tail current that stays nearly constant over the common mode, with its headroom at ss_cold, is the open problem.
 
-   The third design is used. It still misses 5 mV at cm 0.07 at tt and ff_hot, and its pull-up raises the reset-state input capacitance from 11.8 to 18.7 fF, which is why the top-plate parasitic grew past two units.
+Kick above vdd at release (open)
+   The resets on xn and xp let dp and dn, rising by about 0.4 V in 50 ps, lift those nodes above vdd through the latch inputs' gate-drain capacitance. In the design in use this puts 1.40 V at tt and 1.47 V at ff_hot across xm4 (1.31 V at ss_cold). The fourth offset attempt removed those resets and let xn and xp precharge through the cross-coupled NMOS to about vdd - Vthn, which gave 1.30 V at tt.
+
+Dip of dp and dn below ground
+   In the fourth offset attempt, with a clocked latch tail, the tail node floated to about 0.2 V in reset and, once the tail device turned on, pulled dp and dn to -0.1 V through the latch inputs' gate-source capacitance. Taking the latch inputs straight to vss removed that, and the charge from 1 um dp and dn resets still took them to about -0.05 V at release.
+
+Edge overshoot at ff_hot (open)
+   At ff_hot, vdd is 1.32 V, the same as the device voltage limit, so any overshoot past a rail fails comparator_voltage. In the fourth offset attempt, cmp_en from the enable buffer reached 1.345 V and enb 1.359 V at release, through the gate-drain capacitance of the driving inverters, which gave 1.357 V on its enable inverter. The same overshoot comes from the reset loop's cmp_en buffer in the macro.
 
 Loser output dip (open)
    The losing comparator output dips to about 0.6 vdd before the reset. The NAND valid and the slices read it correctly in every run so far, but it leaves little margin.
 
 Sampler
 -------
+-------
 
 Bottom plate below ground at track start
-   Releasing the bottom-plate ground switch with clkb let the boost capacitor dump charge into the gate, and the bottom plate fell to -0.39 V. The switch is now driven by a delayed clkb and is 10 um wide.
+   Releasing the bottom-plate ground switch with clkb let the boost capacitor dump charge into the gate, and the bottom plate fell to -0.39 V. The switch is now driven by the node hold, which falls slowly at track start, so cbot stays grounded until ctop has charged the gate.
 
 Middle node of the discharge path short of vdd
    Left to the protection device, the node between the protection and discharge devices stopped a threshold below vdd during track, so the protection device saw 1.49 V. A PMOS now holds the node at vdd during track.
@@ -53,21 +72,49 @@ A longer switch leaked more
    Lengthening the main switch to 0.18 um to cut leakage at ff_hot raised the feedthrough from 0.14 to 0.49 LSB, because sg13_lv_nmos has a reverse short-channel effect. The switch stays at minimum length and both switch and dummy were halved to 8 um, which gives 0.05 LSB.
 
 Overstress from a fast bottom-plate rise
-   The boosted gate rose faster than the top plate could follow a full-scale step (1.395 V gate to drain on the main switch). A 1 um input device in place of 4 um brought it to 1.364 V.
+   The boosted gate rose faster than the top plate could follow a full-scale step (1.395 V gate to drain on the main switch). The slow fall of hold now keeps the gate near vdd for about 0.3 ns while the top plate follows, and a 0.5 um / 0.5 um input device ramps the boost. The main switch sees at most 1.27 V at tt.
 
 Gate kick at hold start
    The rising gate of the boost PMOS coupled through the ctop-to-gate PMOS and lifted the switch gate about 0.12 V as it sampled. Halving that PMOS to 4 um reduced the kick.
 
 Operating point with floating top plates
-   With the top plates floating, the operating point fell back to the transient method and gate leakage pulled a top plate to 1.1 V. The sampler bench sets a 1e12 Ohm shunt option, which moves a held plate by under 1 uV a hold.
+   With the top plates floating, the operating point fell back to the transient method and gate leakage pulled a top plate to 1.1 V. The sampler testbench sets a 1e12 Ohm shunt option, which moves a held plate by under 1 uV a hold.
 
-Device voltages above 1.32 V (open)
-   Every sampler device should keep |Vgs|, |Vgd| and |Vds| within 1.32 V. The worst seen with reltol 1e-4 is 1.49 V at ss_cold (|Vds| of the protection device during discharge) and 1.52 V at ff_hot (the local clkb delay stages, kicked through the bottom-plate switch). The sign-off run, at reltol 1e-3, gives 1.41 V and 1.51 V. The clock inputs also overshoot the rails by about 30 mV at ff_hot. Two recorded attempts did not fix it:
+Local clkb delay stages kicked past the rails
+   The two long-channel inverters that delayed clkb for the bottom-plate switch coupled each clkb edge onto their own outputs, which reached 1.35 V at tt and 1.48 V at ff_hot. They were removed. The bottom-plate switch now takes hold, which one PMOS raises straight from clk and a weak long NMOS lowers.
+
+Gate left boosted over a grounded bottom plate
+   With hold grounding cbot at hold start, a 2 um ctop-to-gate PMOS let the gate lag ctop by 0.3 V, so the input device and xmfollow saw 1.43 V. With the boost PMOS at 4 um and the ground switch cut from 8 to 6 um, the gate follows the stack down. Its gate pull-up (xmoff) is driven by mid rather than clk for the same reason, because pulled up at the clock edge it turned the PMOS off while cbot was still falling.
+
+Discharge too early for the protection device
+   With a weak pull-up on hold, cbot was still at vin when mid fell, and the protection device saw 1.44 V between the boosted gate and mid at ss_cold. A 1 um pull-up raises hold one stage ahead of clkb, so the stack has dropped by vin before the discharge starts.
+
+Floating nodes in series stacks
+   A discharge gated by both clkb and hold, and a hold keeper gated by both clk and mid, left the middle node of each stack floating for a phase, and clock edges kicked them to -0.17 V (1.38 V across one device at tt). The discharge is back on clkb alone, and the keeper is one small NMOS gated by mid.
+
+Device voltages above 1.32 V at a 1.32 V supply (open)
+   Every sampler device should keep |Vgs|, |Vgd| and |Vds| within 1.32 V. The present design does so at every corner with a 1.08 V or 1.2 V supply, and misses at the two with 1.32 V. The largest of the three figures from the sampler testbench, at the sign-off corners and the crossings:
+
+   ========== ====== ========
+   corner     vdd    largest
+   ========== ====== ========
+   tt         1.2 V  1.267 V
+   ss_cold    1.08 V 1.240 V
+   ff_hot     1.32 V 1.394 V
+   ss_hot     1.08 V 1.176 V
+   ff_cold    1.32 V 1.392 V
+   ff_hot_low 1.08 V 1.142 V
+   sf         1.2 V  1.276 V
+   fs         1.2 V  1.268 V
+   tt_wcs     1.2 V  1.291 V
+   tt_bcs     1.2 V  1.267 V
+   ========== ====== ========
+
+   The sampler testbench takes track and trackb from umbra_control itself. Those clock buffers overshoot the rails at the start of each edge, trackb by 17 mV and track by 9 mV at ff_hot, and both by about 25 mV at ff_cold. With the supply at 1.32 V, the discharge device (clkb on its gate, source on vss) and the mid pull-up see about 1.34 V from the clock alone, so no sampler design can meet the row at 1.32 V until those edges stop overshooting. Inside the cell, hold and mid are kicked 40 to 60 mV past the rails by the same edges. Three recorded attempts:
 
    1. First cut, tuned device by device: 1.36 V at ff_hot on the devices it checked.
    2. Four discharge schemes (a cross-coupled latch floating on the boost capacitor, the same with the bottom plate grounded at once, and two kick-capacitor variants): each either moved the floating latch as a whole (1.46 to 1.62 V) or pushed the turn-off past 220 ps at ss_cold (up to 790 ps).
-
-   The first cut is kept because it meets tracking, turn-off and feedthrough.
+   3. The present design, with no local delay stages and the sequencing described above: 1.39 V at ff_hot, against 1.48 to 1.51 V for the first cut.
 
 Layout
 ------
@@ -78,8 +125,8 @@ Devices half a micron off their straps
 Extracted latch twice as slow as its schematic
    With one channel track for each of the 47 nets, the channel was 21 um high and every terminal reached it through a long strap. ctlp carried 24 fF and bitp 35 fF of wiring, and the slice_resolve time at ss_cold was 1.16 ns against 0.45 ns on the schematic. Nets that lie side by side now share a track (seven tracks in all), and each group of devices starts level in both rows, which brought the wiring on ctlp to 12 fF, the area from 2080 to 829 um2 and the resolve time to 0.60 ns.
 
-Temporizer twice as slow once drawn (open)
-   The first umbra_reset_loop layout put the five tap pass gates together at the end of the line, so each even stage node ran the length of the line with 14 to 18 fF of wiring. The default tap took 1.88 ns from cmp_en falling to the pull-up's gate falling at tt, against 0.73 ns on the schematic, and did not fire within the bench at ss_cold. Each pass gate now sits beside its stage, and the trim, select, run and stop nets run on tracks over the PMOS row, which halves the channel to seven tracks. A stage node now carries 4 to 9 fF and s 35 fF, and the default tap takes 1.53 ns at tt, 2.29 ns at ss_cold and 1.22 ns at ff_hot (limit 1.2 ns, schematic 0.73, 1.02 and 0.61 ns). The stages drive about 2 fF each on the schematic, so the wiring sets their delay. Halving every extracted capacitance of the earlier layout still gave 1.15 ns at tt, and its trim1 tap gave 1.29 ns at tt and 1.95 ns at ss_cold, so the line has to be resized for its wiring (shorter channels or fewer stages to the default tap) rather than redrawn.
+Temporizer twice as slow once drawn
+   The first umbra_reset_loop layout put the five tap pass gates together at the end of the line, so each even stage node ran the length of the line with 14 to 18 fF of wiring. The default tap took 1.88 ns from cmp_en falling to the pull-up's gate falling at tt, against 0.73 ns on the schematic, and did not fire within the bench at ss_cold. Each pass gate now sits beside its stage, and the trim, select, run and stop nets run on tracks over the PMOS row, which brought a stage node to 4 to 9 fF and s to 35 fF, but the default tap still took 1.53 ns at tt and 2.29 ns at ss_cold, because the stages drove about 2 fF each on the schematic and the wiring set their delay. The line was then resized for its wiring: channels of 0.13 um in place of 0.25 um, 4 um series PMOS in the NOR stages, 1.6 um series NMOS in the NAND stages and 1 um tap pass gates, with a wider b NOR and enb inverter. The drawn default tap now takes 0.62, 1.07 and 0.43 ns at tt, ss_cold and ff_hot.
 
 Comparator input pair into the well tap
    The 10 um input devices were first drawn as two fingers of 2.5 um per unit, which reached the NWell tap at the top of the 2 um row and broke pSD, Cont and nBuLay rules in 46 places. The comparator's PMOS row is 0.5 um taller.

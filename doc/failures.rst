@@ -136,3 +136,6 @@ Comparator offset from its wiring
 
 Comparator stalls at ss_cold once wired (open)
    With 1 LSB at cm 0.5 at ss_cold the extracted comparator does not decide within the 1.3 ns compare phase of cmp_release, while at tt it takes 0.50 ns and at ff_hot 0.37 ns (schematic 0.28, 0.60 and 0.24 ns). The preamp outputs dp and dn carry 14 to 15 fF of wiring. On the schematic at ss_cold, every 3 fF added to dp and dn adds about 0.17 ns at cm 0.5 (0.77 ns with 3 fF, 1.35 ns with 15 fF), while removing the wiring on dp and dn alone from the extracted netlist brings that case back to 0.65 ns. The preamp has to be sized for 15 fF on each output.
+
+Comparator offset from the input units' stripe order
+   Drawing each input unit with tail on its two outer stripes and dp or dn on the middle one took 2 fF of wiring off dp and dn, but moved the extracted offset at tt from -0.6 mV to -6 mV, with dp 0.6 fF heavier than dn. The dynamic preamp integrates its tail current onto dp and dn, so a fraction of a femtofarad between them is worth millivolts at the input. The units keep dp and dn on their outer stripes.

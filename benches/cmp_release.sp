@@ -38,8 +38,10 @@ rvdd vdd_src vdd 0.5
 vvref vref_src 0 {vref}
 rvref vref_src vref 10
 
-* enb high holds reset; releases near 1 ns and 3.5 ns, the second is judged
-venb enb_src 0 pulse({vdd} 0 1n 50p 50p 1.3n 2.5n)
+* enb high holds reset; releases near 1 ns and 5.1 ns, the second is judged
+* The compare phase lasts 3 ns, so a slow decision is timed rather than cut off,
+* and reset lasts the architecture's 1 ns window, over which the tail recovers.
+venb enb_src 0 pulse({vdd} 0 1n 50p 50p 3n 4.1n)
 renb enb_src enb 50
 
 * 1 LSB up at cm 0.5, 1 LSB down at cm 0.07
@@ -53,7 +55,7 @@ x2 enb vdd lp ln en2 p2 n2 release_case
 
 .control
 save en1 en2 p1 n1 p2 n2 vdd_src
-tran 2p 5n 0 5p
+tran 2p 8.5n 0 5p
 let half = v(vdd_src)[0] / 2
 let decision = 0
 let failed = 0
@@ -69,7 +71,7 @@ foreach k 1 2
   let td = -1
   let lose_min = -1
   meas tran td trig enable val=$&half rise=2 targ win val=$&half fall=2
-  meas tran lose_min min lose from=3.6n to=4.7n
+  meas tran lose_min min lose from=5.2n to=8n
   echo case $k decision $&td loser min $&lose_min
   if td <= 0 or lose_min < half
     let failed = 1

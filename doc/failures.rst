@@ -134,8 +134,8 @@ Comparator input pair into the well tap
 Comparator offset from its wiring
    The first comparator layout drew every latch pair as A B A B B A B A, kept one track per net in a plain order and put the kick track beside xn. The extracted comparator decided the wrong way with 1 LSB at cm 0.5 at tt and ff_hot, and a sweep at tt put its offset at about 4.5 mV, with 30.4 fF of wiring on cmpn against 27.1 fF on cmpp and 4.5 fF from kick to xn. The right half is now the mirror image of the left with each latch pair's devices swapped, so cmpn, xn and the input resets are drawn as the mirror images of cmpp, xp and their partners, the kick track runs only beside the capacitor, and the channel order was chosen among the nested orders by the extracted offset, which is now -0.6 mV at cm 0.5 and 0.3 mV at cm 0.07 (tt). The input pair stays A B B A, so dp and dn still differ by about 0.7 fF.
 
-Comparator stalls at ss_cold once wired (open)
-   With 1 LSB at cm 0.5 at ss_cold the extracted comparator does not decide within the 1.3 ns compare phase of cmp_release, while at tt it takes 0.50 ns and at ff_hot 0.37 ns (schematic 0.28, 0.60 and 0.24 ns). The preamp outputs dp and dn carry 14 to 15 fF of wiring. On the schematic at ss_cold, every 3 fF added to dp and dn adds about 0.17 ns at cm 0.5 (0.77 ns with 3 fF, 1.35 ns with 15 fF), while removing the wiring on dp and dn alone from an earlier extracted netlist brought that case back to 0.65 ns. The preamp has to be sized for 15 fF on each output.
+Comparator slow at ss_cold once wired (open)
+   With 1 LSB at cm 0.5 the extracted comparator takes 1.33 ns from release to decision at ss_cold, against 0.51 ns on the schematic and a limit of 0.75 ns, while tt and ff_hot stay within it (0.49 and 0.37 ns, schematic 0.28 and 0.24 ns). The bench resets for 1 ns between decisions; with a 2 ns reset the same case takes 1.02 ns, because the weak pull-up restores the tail more fully. The preamp outputs dp and dn carry 14 to 15 fF of wiring. On the schematic at ss_cold, with the earlier bench's 1.2 ns reset, every 3 fF added to dp and dn added about 0.17 ns at cm 0.5 (0.77 ns with 3 fF, 1.35 ns with 15 fF), and removing the wiring on dp and dn alone from an earlier extracted netlist brought that case from no decision within 1.3 ns back to 0.65 ns. The preamp has to be sized for about 15 fF on each output.
 
 Comparator offset from the input units' stripe order
    Drawing each input unit with tail on its two outer stripes and dp or dn on the middle one took 2 fF of wiring off dp and dn, but moved the extracted offset at tt from -0.6 mV to -6 mV, with dp 0.6 fF heavier than dn. The dynamic preamp integrates its tail current onto dp and dn, so a fraction of a femtofarad between them is worth millivolts at the input. The units keep dp and dn on their outer stripes.

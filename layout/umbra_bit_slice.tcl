@@ -4,7 +4,7 @@ set cell umbra_bit_slice
 set ports {pin pinb pout poutb valid validb startb cmppb cmpnb nodea ctlp ctln bitp bitn
     botp botn eoc_clk eoc_clkb dout vref vdd vss}
 
-# channel tracks, top to bottom, each shared by nets that lie side by side
+# channel tracks, top to bottom, each shared by nets that lie side by side, left to right
 set tracks {
     {sh_a sh_c poutb pinb vref of_a os_a}
     {shm en_a ctlp bp2 bn2 eoc_clk}

@@ -17,7 +17,7 @@ set over_p {
     {stop none}
 }
 
-# channel tracks, top to bottom, each shared by nets that lie side by side
+# channel tracks, top to bottom, each shared by nets that lie side by side, left to right
 set tracks {
     {x1_m x3_m x5_m x7_m x9_m}
     {valid cmppb run_m pull cmp_en trimb4}

@@ -23,10 +23,12 @@ set tracks {
     {valid cmppb run_m pull cmp_en trimb4}
     {validb nodea b_m none_a none_c sel2b_m x2 x4_m trimb1 x6_m x8 x10}
     {validx cmpnb enb}
-    {cmpp s}
-    {valid_s cmpn pull_s none_b x1 trimb0 x4 x6 x8_m trimb3 x10_m}
+    {s}
+    {valid_s pull_s none_b x1 trimb0 x4 x6 x8_m trimb3 x10_m}
     {x2_m x3 x5 x7 x9}
     {b}
+    {cmpp}
+    {cmpn}
 }
 
 # rows

@@ -1,10 +1,11 @@
 * umbra_dac: one side of the binary cap_cmim array, 127 switched units, no dummy
 * The top-plate parasitic (comparator pair, sampler, routing) takes the place
-* of the usual dummy unit, so the array's full range stays at +/-vref.
+* of the usual dummy unit. Every step is short by (Cp - 1 unit) / 128 of its
+* ideal value, so the unit is sized to keep Cp under two units at every corner.
 
-* unit: 3.6 um square cap_cmim, 1.5 fF/um2 x 12.96 um2 + 40 aF/um x 14.4 um = 20.0 fF
+* unit: 4 um square cap_cmim, 1.5 fF/um2 x 16 um2 + 40 aF/um x 16 um = 24.6 fF
 .subckt umbra_dac_unit top bot
-xc top bot cap_cmim w=3.6u l=3.6u
+xc top bot cap_cmim w=4u l=4u
 .ends umbra_dac_unit
 
 * binary tree of separate instances, so every unit draws its own mismatch

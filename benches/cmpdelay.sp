@@ -73,7 +73,7 @@ save en1 en2 en3 en4 p1 n1 p2 n2 p3 n3 p4 n4 vdd_src
 save x1.supply vc1 x2.supply vc2 x3.supply vc3 x4.supply vc4
 save vcin1#branch vcin2#branch vcin3#branch vcin4#branch
 foreach k 1 2 3 4
-  save x{$k}.topp x{$k}.topn x{$k}.xdut.enb x{$k}.xdut.kick x{$k}.xdut.tail x{$k}.xdut.dp x{$k}.xdut.dn x{$k}.xdut.ltail x{$k}.xdut.xn x{$k}.xdut.xp
+  save x{$k}.topp x{$k}.topn x{$k}.xdut.enb x{$k}.xdut.kick x{$k}.xdut.release x{$k}.xdut.tail x{$k}.xdut.dp x{$k}.xdut.dn x{$k}.xdut.ltail x{$k}.xdut.xn x{$k}.xdut.xp
 end
 tran 2p 6n 0 5p
 let i1 = (v(x1.supply) - v(vc1)) / 0.5
@@ -146,6 +146,7 @@ foreach k 1 2 3 4
   let c_vss = 0 * c_vdd
   let c_enb = v(x{$k}.xdut.enb)
   let c_kick = v(x{$k}.xdut.kick)
+  let c_release = v(x{$k}.xdut.release)
   let c_tail = v(x{$k}.xdut.tail)
   let c_dp = v(x{$k}.xdut.dp)
   let c_dn = v(x{$k}.xdut.dn)
@@ -158,6 +159,8 @@ foreach k 1 2 3 4
   let stress_xmi_p = stress(c_enb, c_cmp_en, c_vdd)
   let stress_xmk_n = stress(c_kick, c_enb, c_vss)
   let stress_xmk_p = stress(c_kick, c_enb, c_vdd)
+  let stress_xmrel_n = stress(c_release, c_enb, c_vss)
+  let stress_xmrel_p = stress(c_release, c_enb, c_vdd)
   let stress_xmpu = stress(c_tail, c_cmp_en, c_vdd)
   let stress_xmtail = stress(c_tail, c_enb, c_vdd)
   let stress_xm1 = stress(c_dp, c_inp, c_tail)
@@ -173,9 +176,9 @@ foreach k 1 2 3 4
   let stress_xm9 = stress(c_cmpp, c_cmpn, c_vdd)
   let stress_xm10 = stress(c_cmpn, c_cmp_en, c_vdd)
   let stress_xm11 = stress(c_cmpp, c_cmp_en, c_vdd)
-  let stress_xm12 = stress(c_xn, c_cmp_en, c_vdd)
-  let stress_xm13 = stress(c_xp, c_cmp_en, c_vdd)
-  foreach device xmi_n xmi_p xmk_n xmk_p xmpu xmtail xm1 xm2 xmr1 xmr2 xm5 xm3 xm4 xm6 xm7 xm8 xm9 xm10 xm11 xm12 xm13
+  let stress_xm12 = stress(c_xn, c_release, c_vdd)
+  let stress_xm13 = stress(c_xp, c_release, c_vdd)
+  foreach device xmi_n xmi_p xmk_n xmk_p xmrel_n xmrel_p xmpu xmtail xm1 xm2 xmr1 xmr2 xm5 xm3 xm4 xm6 xm7 xm8 xm9 xm10 xm11 xm12 xm13
     if stress_$device > worst
       let worst = stress_$device
       set worst_device = $device
@@ -185,6 +188,25 @@ foreach k 1 2 3 4
 end
 echo largest device voltage on $worst_device in case $worst_case
 echo max_device_v = $&worst
+
+* rail excursions in the worst case, in mV, to tell a kick from an edge overshoot
+let c_vdd = v(vc$worst_case)
+let c_cmp_en = v(en$worst_case)
+let above = vecmax(c_cmp_en - c_vdd) * 1000
+let below = vecmin(c_cmp_en) * 1000
+echo excursion cmp_en above vdd $&above below vss $&below
+foreach node enb kick release tail dp dn ltail xn xp
+  let c_node = v(x{$worst_case}.xdut.$node)
+  let above = vecmax(c_node - c_vdd) * 1000
+  let below = vecmin(c_node) * 1000
+  echo excursion $node above vdd $&above below vss $&below
+end
+let c_node = v(p$worst_case)
+let above = vecmax(c_node - c_vdd) * 1000
+echo excursion cmpp above vdd $&above
+let c_node = v(n$worst_case)
+let above = vecmax(c_node - c_vdd) * 1000
+echo excursion cmpn above vdd $&above
 
 let reset_ns = recovery * 1e9
 let energy_pj = energy * 1e12

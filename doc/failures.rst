@@ -47,7 +47,14 @@ Offset at low common mode (open)
    The third design stays in use, because the fourth breaks the MSB check and raises the offset at cm 0.057. The third design's figures at cm 0.057 in the present offset bench are not yet run at 30 samples. In the fourth design the pair's own mismatch is the largest term. A bench with mismatch on the pair alone gives most of the total, because the 2 nm length mismatch of a 0.3 um device is divided by a low gm/Id once the current is high. A tail current that stays nearly constant over the common mode, with its headroom at ss_cold, is the open problem.
 
 Kick above vdd at release (open)
-   The resets on xn and xp let dp and dn, rising by about 0.4 V in 50 ps, lift those nodes above vdd through the latch inputs' gate-drain capacitance. In the design in use this puts 1.40 V at tt and 1.47 V at ff_hot across xm4 (1.31 V at ss_cold). The fourth offset attempt removed those resets and let xn and xp precharge through the cross-coupled NMOS to about vdd - Vthn, which gave 1.30 V at tt.
+   The xn and xp resets turned off with cmp_en, one inverter ahead of the preamp, so xn and xp floated at vdd while dp and dn rose by about 0.4 V in 40 ps. The latch inputs stay off until dp and dn pass their threshold, and their gate-drain capacitance lifted xn and xp by about 0.22 V (1.40 V across xm4 at tt, 1.47 V at ff_hot, 1.31 V at ss_cold). At reset the same resets pulled xn and xp up before dp and dn had fallen, which lifted dp and dn up to 0.1 V above vdd. The cmpdelay testbench now prints each internal node's excursion past the rails in the worst case, which is how the two events were told apart. Attempts:
+
+   1. Resets on kick instead of cmp_en: dp and dn no longer rise above vdd at reset, but kick is the very edge that lifts the tail, so xn and xp still reach 0.22 V above vdd (1.39 V at tt, 1.47 V at ff_hot) and the reset time grows from 0.15 to 0.21 ns at tt.
+   2. The same with 0.5 um resets: 0.21 V above vdd. Charge from the reset devices is a small part of the kick.
+   3. Resets on a weak inverter of enb (release), so they stay on while dp and dn rise: 1 um resets left 0.1 V of kick at tt, 2 um resets 0.05 V. Both slowed ss_cold at cm 0.5 to 0.754 ns, because dp and dn no longer spill charge back into the tail at reset, and the tail starts lower. The 2 um resets with a 0.6 um pull-up met 0.67 ns, but fighting the latch inputs for longer raised the offset at cm 0.057 to 6.19 mV at tt and 10.5 mV at ff_hot.
+   4. In use: 1.5 um resets on a 0.5 um / 0.2 um release inverter and a 0.6 um pull-up. This gives 1.30 V at tt and 1.29 V at ss_cold, and 0.67 ns at ss_cold. The stronger pull-up raises cp_units from 2.010 to 2.022 at tt, and with the same draw the offset at ff_hot and cm 0.057 goes from 6.34 to 6.81 mV (4.31 to 4.24 mV at cm 0.5).
+
+   At ff_hot the design reaches 1.40 V. The largest figure is now on xmrel_n, because its output (release) rises 78 mV above vdd through its own gate-drain capacitance and through xm12 and xm13 from xn. xn and xp still rise 74 mV above vdd, since the release node at ff_hot is too fast to hold them through the whole rise of dp and dn. Once the release node is held, what is left comes from the enable edges: dp and dn dip 45 to 48 mV below ground when enb turns xmr1 and xmr2 off, which puts about 1.37 V from gate to drain across xm3 and xm4, and the outputs rise 61 mV above vdd through xm10 and xm11 as cmp_en rises (cmp_en itself overshoots 22 mV).
 
 Dip of dp and dn below ground
    In the fourth offset attempt, with a clocked latch tail, the tail node floated to about 0.2 V in reset and, once the tail device turned on, pulled dp and dn to -0.1 V through the latch inputs' gate-source capacitance. Taking the latch inputs straight to vss removed that, and the charge from 1 um dp and dn resets still took them to about -0.05 V at release.

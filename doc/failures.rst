@@ -137,5 +137,7 @@ Comparator offset from its wiring
 Comparator slow at ss_cold once wired (open)
    With 1 LSB at cm 0.5 the extracted comparator takes 1.33 ns from release to decision at ss_cold, against 0.51 ns on the schematic and a limit of 0.75 ns, while tt and ff_hot stay within it (0.49 and 0.37 ns, schematic 0.28 and 0.24 ns). The bench resets for 1 ns between decisions; with a 2 ns reset the same case takes 1.02 ns, because the weak pull-up restores the tail more fully. The preamp outputs dp and dn carry 14 to 15 fF of wiring. On the schematic at ss_cold, with the earlier bench's 1.2 ns reset, every 3 fF added to dp and dn added about 0.17 ns at cm 0.5 (0.77 ns with 3 fF, 1.35 ns with 15 fF), and removing the wiring on dp and dn alone from an earlier extracted netlist brought that case from no decision within 1.3 ns back to 0.65 ns. The preamp has to be sized for about 15 fF on each output.
 
+   Scaling only the dp and dn wiring in the extracted netlist gives 0.70 ns at ss_cold with 30% of it (about 4.4 fF each) and 0.79 ns with 40%, so the layout must bring each of them to about 4 fF. Moving the resets beside the latch inputs, taking tail, inp and inn onto tracks over the PMOS row and leaving an empty track on each side of dp and dn brought them to 8.2 to 8.7 fF each and the cm 0.5 case to 0.87 ns at ss_cold. That channel gave dn 0.4 to 0.7 fF more coupling to cmp_en than dp and left cmpn alone beside enb, so the cm 0.07 case decided the wrong way at every corner, and the script was not changed. The rest of dp's load sits next to the devices (about 1.4 fF to dn from crossings, 1.3 fF to xp at the latch input's gate column, 1.3 fF to vss and 0.9 fF to tail), so 4 fF also needs dp and dn taken off the channel.
+
 Comparator offset from the input units' stripe order
    Drawing each input unit with tail on its two outer stripes and dp or dn on the middle one took 2 fF of wiring off dp and dn, but moved the extracted offset at tt from -0.6 mV to -6 mV, with dp 0.6 fF heavier than dn. The dynamic preamp integrates its tail current onto dp and dn, so a fraction of a femtofarad between them is worth millivolts at the input. The units keep dp and dn on their outer stripes.

@@ -14,6 +14,7 @@ set pairs {{inp inn} {dp dn} {xn xp} {cmpn cmpp}}
 set tracks {
     {cmp_en}
     {enb}
+    {release}
     {kick}
     {tail}
     {inp}
@@ -195,7 +196,7 @@ proc group {} {
 group
 mos xmi_pa  p 1    0.13 1  enb     cmp_en  vdd
 mos xm10    p 2    0.13 1  cmpn    cmp_en  vdd
-mos xm12    p 1    0.13 1  xn      cmp_en  vdd
+mos xm12    p 1.5  0.13 1  xn      release vdd
 mos xmi_na  n 1    0.13 1  enb     cmp_en  vss
 mos xm5a    n 2    0.13 1  ltail   cmp_en  vss
 
@@ -230,17 +231,19 @@ mos xm9b    p 1    0.13 1  cmpp    cmpn    vdd
 
 mos xm5b    n 2    0.13 1  ltail   cmp_en  vss
 mos xmi_nb  n 1    0.13 1  enb     cmp_en  vss
-mos xm13    p 1    0.13 1  xp      cmp_en  vdd
+mos xm13    p 1.5  0.13 1  xp      release vdd
 mos xm11    p 2    0.13 1  cmpp    cmp_en  vdd
 mos xmi_pb  p 1    0.13 1  enb     cmp_en  vdd
 set mirror 0
 
-# tail switch and pull-up, kick inverter, beside the capacitor
+# tail switch and pull-up, kick and release inverters, beside the capacitor
 group
 mos xmtail  p 1    0.13 1  tail    enb     vdd
-mos xmpu    p 0.5  0.5  1  tail    cmp_en  vdd
+mos xmpu    p 0.6  0.5  1  tail    cmp_en  vdd
 mos xmk_p   p 4    0.13 2  kick    enb     vdd
 mos xmk_n   n 2    0.13 1  kick    enb     vss
+mos xmrel_p p 0.5  0.2  1  release enb     vdd
+mos xmrel_n n 0.5  0.13 1  release enb     vss
 
 # kick capacitor, 5 um square
 # Its top plate (tail) comes up a stack to TopMetal1 and its Metal5 bottom plate

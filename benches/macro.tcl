@@ -294,6 +294,17 @@ proc macro::figure {name value} {
     puts "$name = $value"
 }
 
+# Prints the pins' least setup to eoc. When no conversion moved a pin before
+# its eoc there is no setup to measure, and a failing -99 is printed.
+proc macro::setup_figure {conversions} {
+    if {[catch {measure::least_setup $conversions} setup]} {
+        puts stderr "setup: $setup"
+        figure eoc_setup_ns -99
+    } else {
+        figure eoc_setup_ns [format %.4f [expr {1e9 * $setup}]]
+    }
+}
+
 # Runs a bench script at global level. An error ends it with one line on
 # stderr and exit status 1, instead of a Tcl stack trace.
 proc macro::bench {name script} {

@@ -27,7 +27,7 @@ macro::bench msb {
         macro::figure $name $code
         set worst [expr {max($worst, abs($code - $target))}]
     }
-    macro::figure eoc_setup_ns [format %.4f [expr {1e9 * [measure::least_setup $conversions]}]]
+    macro::setup_figure $conversions
     macro::figure cpu_s [format %.1f [dict get $run cpu]]
     if {$failed} {
         exit 1

@@ -25,7 +25,7 @@ macro::bench ramp {
     set first [dict get [lindex $conversions 0] start]
     set last [dict get [lindex $conversions end] end]
     macro::figure eoc_slack_ns [format %.4f [expr {1e9 * [measure::least $conversions slack]}]]
-    macro::figure eoc_setup_ns [format %.4f [expr {1e9 * [measure::least_setup $conversions]}]]
+    macro::setup_figure $conversions
     macro::figure power_mw [format %.5f [measure::power_mw $record $vdd $vref $first $last]]
     macro::figure idle_ua [format %.3f [measure::idle_ua $record $conversions]]
 

@@ -4,6 +4,8 @@
 
 * Main switch at minimum length. Longer devices leak more here (reverse short-channel
 * effect), and 8 um keeps the ff_hot leakage inside the feedthrough budget.
+* Switch and dummy are two fingers with top on the shared middle diffusion, which
+* keeps their junctions off the top-plate parasitic.
 xmsw top gate vin vss sg13_lv_nmos w=8u l=0.13u ad=1.36p as=2.72p pd=0.68u ps=9.36u
 
 * dummy, always off, couples the other input onto top with the main switch's own Cds

@@ -67,7 +67,6 @@ Loser output dip (open)
 
 Sampler
 -------
--------
 
 Bottom plate below ground at track start
    Releasing the bottom-plate ground switch with clkb let the boost capacitor dump charge into the gate, and the bottom plate fell to -0.39 V. The switch is now driven by the node hold, which falls slowly at track start, so cbot stays grounded until ctop has charged the gate.

@@ -277,5 +277,13 @@ test cpu-2 {garbled times output fails} -body {
     macro::cpu_seconds "child process exited abnormally"
 } -returnCodes error -match glob -result {could not read CPU time*}
 
+test setup-1 {least setup printed in ns, smaller one second} -body {
+    macro::setup_figure {{setup 0.3e-9} {setup {}} {setup 0.25e-9}}
+} -output "eoc_setup_ns = 0.2500\n"
+
+test setup-2 {no setup at all prints a failing figure} -body {
+    macro::setup_figure {{setup {}} {setup {}}}
+} -output "eoc_setup_ns = -99\n" -errorOutput "setup: no conversion moved a pin before its eoc\n"
+
 file delete -force $scratch
 cleanupTests

@@ -121,10 +121,10 @@ The landed circuit was read cell by cell and its benches were rerun. Each case b
    * - C3
      - The offset moved with the common mode (paired sigma 1.9 mV at tt between cm 0.5 and 0.057 V), a DNL error that no row saw, and the low point was set at 0.07 V.
      - serious
-     - The offset row runs at cm 0.5 and 0.057 V at every corner, and the offset bench prints both offsets of each sample for the model. The comparator was redesigned for a smaller offset and shift.
+     - The offset row runs at cm 0.5 and 0.057 V at every corner, and each offset run measures both common modes on one mismatch draw and prints their difference for the model. A redesign for a smaller offset and shift was tried and not kept (Design failures, Comparator). Open: 6.8 mV at ff_hot and cm 0.057.
      - Row offset; the offset bench's offset_shift_mv. The model's dnl and sndr rows come with the model.
    * - C4
-     - The comparator tail was kicked above vdd (56 mV at tt, 129 mV at ss_cold), and the tail switch saw 1.32 V at ff_hot.
+     - The comparator tail was kicked above vdd (56 mV at tt, 129 mV at ss_cold), and the tail switch saw 1.32 V at ff_hot. A bench over every device then found 1.40 V across a latch input at tt, from dp and dn kicking xn and xp above vdd at release.
      - moderate
-     - The redesigned comparator has no kicked tail.
-     - Row comparator_voltage (cmpdelay bench, largest device voltage at most 1.32 V).
+     - The inner resets of the latch are driven by a weak inverter of enb, so they hold xn and xp until dp and dn have passed the latch inputs' threshold. Open at ff_hot, where the supply equals the 1.32 V limit and the edges' own overshoot leaves no room.
+     - Row comparator_voltage (cmpdelay bench, largest |Vgs|, |Vgd| or |Vds| of any comparator device).

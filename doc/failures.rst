@@ -145,5 +145,10 @@ Comparator slow at ss_cold once wired (open)
 
    Scaling only the dp and dn wiring in the extracted netlist gives 0.70 ns at ss_cold with 30% of it (about 4.4 fF each) and 0.79 ns with 40%, so the layout must bring each of them to about 4 fF. Moving the resets beside the latch inputs, taking tail, inp and inn onto tracks over the PMOS row and leaving an empty track on each side of dp and dn brought them to 8.2 to 8.7 fF each and the cm 0.5 case to 0.87 ns at ss_cold. That channel gave dn 0.4 to 0.7 fF more coupling to cmp_en than dp and left cmpn alone beside enb, so the cm 0.07 case decided the wrong way at every corner, and the script was not changed. The rest of dp's load sits next to the devices (about 1.4 fF to dn from crossings, 1.3 fF to xp at the latch input's gate column, 1.3 fF to vss and 0.9 fF to tail), so 4 fF also needs dp and dn taken off the channel.
 
+   A preamp resized for the wiring was tried next. At cm 0.5 and ss_cold the pair has almost no overdrive once the tail sits at vdd, so dp and dn pass the latch inputs' threshold on the kick charge alone, and the charge that counts is what the pull-up restores during the 1 ns reset. On the extracted netlist a 3 um tail switch gave 1.18 ns, a 7 um kick capacitor 1.19 ns and a 2.5 um pull-up 0.81 ns. A 4 um / 0.5 um pull-up with a 6 um kick capacitor met the release row (0.45, 0.70 and 0.39 ns), but the macro's cmpdelay testbench still took 0.88 ns at ss_cold, the offset at cm 0.057 rose to 8.28 mV at tt (30 samples), because the stronger kick turns the 0.8 fF by which dn outweighs dp into millivolts (nominal 1.4 mV at cm 0.5 and 3.0 mV at cm 0.057, against -0.6 and 0.3 mV before), and the larger pull-up draws several times the static current. That sizing was not kept.
+
 Comparator offset from the input units' stripe order
    Drawing each input unit with tail on its two outer stripes and dp or dn on the middle one took 2 fF of wiring off dp and dn, but moved the extracted offset at tt from -0.6 mV to -6 mV, with dp 0.6 fF heavier than dn. The dynamic preamp integrates its tail current onto dp and dn, so a fraction of a femtofarad between them is worth millivolts at the input. The units keep dp and dn on their outer stripes.
+
+Release node kicked by enb (open)
+   In the extracted comparator, release runs on the track beside enb with 8.1 fF between them, and enb swings the other way. The weak release inverter cannot hold its output, which goes about 0.35 V past both rails, so the extracted comparator reaches 1.43 V on xmrel_n at ss_cold and 1.61 V at ff_hot, where the schematic gives 1.29 and 1.40 V. The channel order has to keep release away from enb before the drawn comparator goes into the macro.

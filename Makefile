@@ -11,16 +11,16 @@ CROSSING_BENCHES := msb offset cmpdelay bitcycle sampler
 
 .PHONY: ramp meta powerup trim test tcltest layout signoff pending crossings clean
 
-ramp:
+ramp: layout
 	signoff sim $(CONFIG) ramp --corner $(CORNER) $(AT)
 
-meta:
+meta: layout
 	signoff sim $(CONFIG) meta --corner $(CORNER) $(AT)
 
-powerup:
+powerup: layout
 	signoff sim $(CONFIG) powerup --corner $(CORNER) $(AT)
 
-trim:
+trim: layout
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
 test: tcltest layout signoff pending
@@ -42,7 +42,7 @@ pending:
 
 # once, outside CI: each block's shortest bench at the crossings of the
 # specification's ranges, then doc/crossings.rst from their tables
-crossings:
+crossings: layout
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 	  echo "== $$bench"; \
 	  signoff sim $(CROSSINGS) $$bench --out build/crossings/$$bench || status=1; \
@@ -54,7 +54,7 @@ crossings:
 # drawn cells into build/layout; Magic exits 0 even when a script fails
 layout:
 	@mkdir -p build/layout
-	@for script in layout/*.tcl; do \
+	@for script in layout/umbra_*.tcl; do \
 	  cell=$$(basename $$script .tcl); \
 	  echo "== magic $$script"; \
 	  magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \

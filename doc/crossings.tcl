@@ -44,7 +44,7 @@ foreach bench $benches {
 puts "Crossings"
 puts "========="
 puts ""
-puts "Each block's shortest bench was run once at the crossings of the specification's ranges, outside CI, by `make crossings` (signoff/crossings/crossings.toml, schematic). The table is written from that run by doc/crossings.tcl. Every row is held to its limit in signoff/umbra.toml, and the offset row gives the sigma of 10 samples at cm 0.5 V and at 0.057 V."
+puts "Each block's shortest bench was run once at the crossings of the specification's ranges, outside CI, by `make crossings` (signoff/crossings/crossings.toml, with bit_slice and reset_loop extracted and the other cells schematic). The table is written from that run by doc/crossings.tcl. Every row is held to its limit in signoff/umbra.toml, and the offset row gives the sigma of 10 samples at cm 0.5 V and at 0.057 V."
 puts ""
 puts "Corners: ss_hot is ss at 1.08 V and 125 C with wcs passives, ff_cold is ff at 1.32 V and -40 C with bcs passives, ff_hot_low is ff at 1.08 V and 125 C with bcs passives, sf and fs are at 1.2 V and 27 C, and tt_wcs and tt_bcs are tt at 1.2 V and 27 C with wcs and bcs passives."
 puts ""

@@ -160,6 +160,26 @@ proc group {} {
     set ::cursor(n) $x
 }
 
+# Metal3 for each net on its track, from its first tap to its last. Nets that
+# share a track must not meet, so an overlap stops the script.
+proc draw_tracks {} {
+    global over_p tracks taps left
+    foreach track [concat $over_p $tracks] {
+        set end -100.0
+        foreach net $track {
+            if {![info exists taps($net)]} {error "track $net is never used"}
+            set xs [lsort -real $taps($net)]
+            set x1 [expr {[lindex $xs 0] - 0.15}]
+            set x2 [expr {max([lindex $xs end] + 0.15, $x1 + 0.7)}]
+            if {$x1 < $end + 0.25} {error "$net runs into its neighbour on the track"}
+            set end $x2
+            set ty [track_y $net]
+            rect metal3 $x1 [expr {$ty - 0.11}] $x2 [expr {$ty + 0.11}]
+            set left($net) [expr {$x1 + 0.025}]
+        }
+    }
+}
+
 # Wells, taps, rails and port labels, then the cell's .mag and GDS.
 proc finish_cell {} {
     global cell ports devices row_p rail_p rail_n cursor left

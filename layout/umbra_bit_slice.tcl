@@ -133,20 +133,6 @@ mos xm74 n 0.3  0.13 1  os_b    osb     vss
 mos xm75 p 2    0.13 1  dout    os      vdd
 mos xm76 n 1    0.13 1  dout    os      vss
 
-# tracks
-foreach track $tracks {
-    set end -100.0
-    foreach net $track {
-        if {![info exists taps($net)]} {error "track $net is never used"}
-        set xs [lsort -real $taps($net)]
-        set x1 [expr {[lindex $xs 0] - 0.15}]
-        set x2 [expr {max([lindex $xs end] + 0.15, $x1 + 0.7)}]
-        if {$x1 < $end + 0.25} {error "$net runs into its neighbour on the track"}
-        set end $x2
-        set ty [track_y $net]
-        rect metal3 $x1 [expr {$ty - 0.11}] $x2 [expr {$ty + 0.11}]
-        set left($net) [expr {$x1 + 0.025}]
-    }
-}
+draw_tracks
 
 finish_cell

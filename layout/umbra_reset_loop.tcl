@@ -183,20 +183,6 @@ mos xm90  n 0.3  0.13 1  trimb4  trim4   vss
 mos xm91  n 2    0.13 2  x10     trim4   s
 mos xm92  p 1     0.13 2  x10     trimb4  s
 
-# tracks
-foreach track [concat $over_p $tracks] {
-    set end -100.0
-    foreach net $track {
-        if {![info exists taps($net)]} {error "track $net is never used"}
-        set xs [lsort -real $taps($net)]
-        set x1 [expr {[lindex $xs 0] - 0.15}]
-        set x2 [expr {max([lindex $xs end] + 0.15, $x1 + 0.7)}]
-        if {$x1 < $end + 0.25} {error "$net runs into its neighbour on the track"}
-        set end $x2
-        set ty [track_y $net]
-        rect metal3 $x1 [expr {$ty - 0.11}] $x2 [expr {$ty + 0.11}]
-        set left($net) [expr {$x1 + 0.025}]
-    }
-}
+draw_tracks
 
 finish_cell

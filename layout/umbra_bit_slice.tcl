@@ -21,8 +21,6 @@ set row_p 0.0
 set rail_p 2.6
 set track_top -0.7
 set track_pitch 0.44
-set row_n [expr {$track_top - $track_pitch * ([llength $tracks] - 1) - 0.75}]
-set rail_n [expr {$row_n - 2.6}]
 set over_p {}
 
 source layout/rows.tcl

@@ -33,8 +33,6 @@ set row_p 0.0
 set rail_p 3.1
 set track_top -0.7
 set track_pitch 0.44
-set row_n [expr {$track_top - $track_pitch * ([llength $tracks] - 1) - 0.75}]
-set rail_n [expr {$row_n - 2.6}]
 source layout/rows.tcl
 
 # left half, from the edge to the axis
@@ -125,19 +123,6 @@ foreach pair $pairs {
         lappend taps($net) [lindex $xs 0] [lindex $xs end]
     }
 }
-foreach track [concat $over_p $tracks] {
-    set end -100.0
-    foreach net $track {
-        if {![info exists taps($net)]} {error "track $net is never used"}
-        set xs [lsort -real $taps($net)]
-        set x1 [expr {[lindex $xs 0] - 0.15}]
-        set x2 [expr {max([lindex $xs end] + 0.15, $x1 + 0.7)}]
-        if {$x1 < $end + 0.25} {error "$net runs into its neighbour on the track"}
-        set end $x2
-        set ty [track_y $net]
-        rect metal3 $x1 [expr {$ty - 0.11}] $x2 [expr {$ty + 0.11}]
-        set left($net) [expr {$x1 + 0.025}]
-    }
-}
+draw_tracks
 
 finish_cell

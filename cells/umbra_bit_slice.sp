@@ -79,16 +79,16 @@ xm46 done_s bitn vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps
 * at tt. The PMOS gate swings to vdd, 0.3 V above its source, so it stays off.
 xm47 bp1 bitp vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xm48 bp1 bitp vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xm49 bp2 bp1 vdd vdd sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xm50 bp2 bp1 vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xm51 botp bp2 vref vdd sg13_lv_pmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xm52 botp bp2 vss vss sg13_lv_nmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xm49 bp2 bp1 vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xm50 bp2 bp1 vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm51 botp bp2 vref vdd sg13_lv_pmos w=24u l=0.13u ad=8.16p as=8.16p pd=48.68u ps=48.68u
+xm52 botp bp2 vss vss sg13_lv_nmos w=24u l=0.13u ad=8.16p as=8.16p pd=48.68u ps=48.68u
 xm53 bn1 bitn vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xm54 bn1 bitn vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xm55 bn2 bn1 vdd vdd sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xm56 bn2 bn1 vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xm57 botn bn2 vref vdd sg13_lv_pmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xm58 botn bn2 vss vss sg13_lv_nmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xm55 bn2 bn1 vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xm56 bn2 bn1 vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm57 botn bn2 vref vdd sg13_lv_pmos w=24u l=0.13u ad=8.16p as=8.16p pd=48.68u ps=48.68u
+xm58 botn bn2 vss vss sg13_lv_nmos w=24u l=0.13u ad=8.16p as=8.16p pd=48.68u ps=48.68u
 
 * output flip-flop, static, rising edge of eoc_clk
 xm59 bitp eoc_clkb om vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u

@@ -99,16 +99,16 @@ group
 # The output PMOS sources are on vref while their well stays on vdd.
 mos xm47 p 1.2  0.13 1  bp1     bitp    vdd
 mos xm48 n 0.6  0.13 1  bp1     bitp    vss
-mos xm49 p 6    0.13 3  bp2     bp1     vdd
-mos xm50 n 3    0.13 2  bp2     bp1     vss
-mos xm51 p 16   0.13 8  botp    bp2     vref
-mos xm52 n 16   0.13 8  botp    bp2     vss
+mos xm49  p 8    0.13 4  bp2     bp1     vdd
+mos xm50  n 4    0.13 2  bp2     bp1     vss
+mos xm51  p 24   0.13 12  botp    bp2     vref
+mos xm52  n 24   0.13 12  botp    bp2     vss
 mos xm53 p 1.2  0.13 1  bn1     bitn    vdd
 mos xm54 n 0.6  0.13 1  bn1     bitn    vss
-mos xm55 p 6    0.13 3  bn2     bn1     vdd
-mos xm56 n 3    0.13 2  bn2     bn1     vss
-mos xm57 p 16   0.13 8  botn    bn2     vref
-mos xm58 n 16   0.13 8  botn    bn2     vss
+mos xm55  p 8    0.13 4  bn2     bn1     vdd
+mos xm56  n 4    0.13 2  bn2     bn1     vss
+mos xm57  p 24   0.13 12  botn    bn2     vref
+mos xm58  n 24   0.13 12  botn    bn2     vss
 
 # output flip-flop
 group

@@ -21,6 +21,15 @@ MSB settling measured on the wrong edge
 Tap node left floating
    The first reset_loop had pass gates on the taps of stages 2, 4, 6 and 8 only, so trim4 selected nothing, and a word with no bit set left the tap node s floating, which can stall a conversion. The stage-10 gate was added, and a NOR of the other four trim bits now turns on the default tap (trim2) as well. The trim bench runs every one-hot word, the empty word and trim0 with trim4 at every corner, and the reset window grows by 80 ps or more a step at tt.
 
+Trim without effect at ss_cold once drawn
+   With the drawn bit_slice and reset_loop, every trim word gave the same reset window at ss_cold (1.75 to 1.83 ns), and the bit cycle reached 3.5 ns. The enabled slice's done stack held node A low until its enable moved on, and that path (valid falling, the shift flip-flop, the XNOR and the enable inverter) took 0.77 ns from p to enb alone, so the pull-up fought the done stack long after the temporizer had released it. The XNOR, the enable inverter and the valid NAND and buffers were widened, so the temporizer sets the window again. The wider stages and buffers of the temporizer line itself are in the Layout section.
+
+MSB step short of its settling at ff and 1.08 V
+   At the ff_hot_low crossing (ff, 1.08 V, 125 C) the MSB step took 1.30 ns to settle to 0.5 LSB, against a 0.98 ns reset window, so the reset window row missed by 0.32 ns. The drivers and pre-drivers were widened (24 um drivers, 8 um and 4 um pre-drivers), which brought the settling to 0.43 ns there and to 0.37 ns at ff_hot.
+
+Mid-code input of code 191 on a threshold
+   Once bit_slice and reset_loop were drawn, the msb bench returned 192 for the mid-code input of code 191 at tt and 193 at ff_hot. Two effects added up. Every DAC step is short by (Cp - 1 unit) / 128 of its ideal value, so at Cp = 2 units the mid-code inputs 63.5 LSB from the middle sit exactly on the thresholds at 64 LSB, and the top-plate parasitic was 2.01 units at tt and 2.20 at ff_hot. The drawn reset_loop also loaded cmpp with 1.9 fF more wiring than cmpn, which moved the comparator's decision by about half an LSB. The comparator outputs now run on tracks of their own (7.15 and 6.76 fF), the sampler switch and dummy put the top plate on their shared middle diffusion, and the DAC unit grew from 3.6 um to 4 um square (24.6 fF), which brings Cp to 1.5 to 1.7 units.
+
 Output pins
 -----------
 

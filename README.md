@@ -42,17 +42,23 @@ The ramp's power includes 39 uA of vdd current between eoc and the next rising c
 
 ## Use
 
-    make ramp            # 16-level full-scale ramp at tt, prints the codes and figures (CORNER=ss_cold for another)
-    make test            # measurement tests, then signoff run on every configuration, then the pending list
+    make ramp            # 16-level full-scale ramp, prints the codes and figures (CORNER=ss_cold, FSAMPLE=40e6)
+    make test            # measurement tests, the drawn cells, signoff run on every configuration, the pending list
+    make meta            # inputs 50 uV from the MSB and the 128/129 thresholds (CORNER as above)
+    make trim            # reset window and bit cycle of every trim word (CORNER as above)
+    make powerup         # the first four conversions after vdd and vref rise
+    make layout          # the drawn cells into build/layout
+    make crossings       # once, outside CI: each block's shortest bench at the crossings, into doc/crossings.rst
 
-`make test` is what CI runs (.ci/run). It needs the installed `signoff` command, which is the project's sign-off: only a verdict of SIGNOFF PASS is signed off, and SIGNOFF OPEN means the rows in signoff/pending are still open. It also needs ngspice with the IHP SG13G2 kit under PDK_ROOT, and tclsh 8.6 with tcllib.
+`make ramp` without FSAMPLE runs the ramp at every sample rate its rows ask for (25 MS/s for the binding rows and 40 MS/s for the stretch rows at tt). `make test` is what CI runs (.ci/run). It needs the installed `signoff` command, which is the project's sign-off: only a verdict of SIGNOFF PASS is signed off, and SIGNOFF OPEN means the rows in signoff/pending are still open. It also needs ngspice with the IHP SG13G2 kit under PDK_ROOT, Magic and KLayout for the drawn cells, python3, and tclsh 8.6 with tcllib.
 
 ## Layout of the repository
 
 | path | holds |
 |---|---|
-| cells/ | one subcircuit a file; dac_loop and umbra only place other cells |
+| cells/ | one subcircuit a file; umbra_dac_loop and umbra only place other cells |
+| layout/ | Magic Tcl scripts of the drawn cells (umbra_comparator, umbra_reset_loop, umbra_bit_slice) and their shared drawing procedures |
 | benches/ | ngspice decks and the Tcl command benches of the whole macro |
-| signoff/ | umbra.toml, the locked umbra.limits.toml and pending |
+| signoff/ | umbra.toml with the locked umbra.limits.toml, an analog configuration for each drawn cell, pending, and the crossings configuration |
 | tests/ | tcltest tests of the measurement code, with cases/ and the planted faults in faults/ |
-| doc/ | datasheet, design review and the record of design failures |
+| doc/ | datasheet, design review, crossings, the record of design failures, and plots/ with the scripts that draw them |

@@ -28,7 +28,7 @@ Pins
      - sample clock, high for track (25% of the period), sampled on the falling edge
    * - trim0..trim4
      - input
-     - one-hot reset-delay trim, trim2 for normal use
+     - one-hot reset-delay trim, trim2 for normal use; a word with no bit set acts as trim2
    * - d7..d0
      - output
      - offset binary code, d7 the MSB, 255 for the most positive input
@@ -39,26 +39,99 @@ Pins
 Timing
 ------
 
-A conversion starts at the falling edge of clk and must end before the next rising edge, because that edge resets every latch. The code is taken by the output flip-flops two gate delays after the eighth latch has resolved, and eoc rises two gate delays after that, so d7..d0 are stable whenever eoc is high. The code is held until the next eoc, so the previous code stays on the pins during track. The first conversion after power-up is not valid, because the bootstrap capacitors charge only while clk is low.
+A conversion starts at the falling edge of clk and must end before the next rising edge, because that edge resets every latch. The code is taken by the output flip-flops two gate delays after the eighth latch has resolved, and eoc rises after six more slow stages, so d7..d0 have settled at the pins before eoc rises. The code is held until the next eoc, so the previous code stays on the pins during track, and eoc falls a few gate delays after clk rises. The figures below are from the ramp bench at 25 MS/s (clk 25% high, 20 fF on every output), in the sign-off run named in the README, with bit_slice and reset_loop extracted.
 
-The trim pins select the tap of the reset temporizer. Its delay sets the DAC settling window of every decision, and trim2 is the setting the figures below were taken with. A code that is not one-hot is not supported.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - clk fall to eoc rise, longest conversion (ns)
+     - 15.9
+     - 26.5
+     - 11.4
+   * - eoc rise to the next clk rise, least (ns)
+     - 14.1
+     - 3.53
+     - 18.6
+   * - last data pin crossing to eoc rise, least (ns)
+     - 0.196
+     - 0.166
+     - 0.211
+
+Trim
+----
+
+The trim pins select the tap of the reset temporizer, which holds the comparator in reset while the DAC settles. The table gives the shortest reset window and the longest bit cycle with 1 LSB at the comparator for each trim word (trim bench, bit_slice and reset_loop extracted, same run). Below trim4 the window hardly follows the trim, because the enabled slice holds the comparator in reset until its enable has moved on, and that path takes longer than the shorter taps. A word with no bit set acts as trim2, and a word with two bits set acts as roughly the shorter of its taps. The MSB step settles to 0.5 LSB in 0.54, 0.82 and 0.37 ns at tt, ss_cold and ff_hot (bitcycle bench at -40 C), so every word leaves the DAC its settling time.
+
+.. list-table:: reset window / bit cycle (ns)
+   :header-rows: 1
+
+   * - Word
+     - tt
+     - ss_cold
+     - ff_hot
+   * - trim0
+     - 1.00 / 1.96
+     - 1.69 / 3.31
+     - 0.69 / 1.38
+   * - trim1
+     - 1.00 / 1.96
+     - 1.69 / 3.31
+     - 0.69 / 1.38
+   * - trim2
+     - 1.01 / 1.96
+     - 1.70 / 3.31
+     - 0.71 / 1.39
+   * - trim3
+     - 1.04 / 1.98
+     - 1.73 / 3.33
+     - 0.73 / 1.42
+   * - trim4
+     - 1.13 / 2.06
+     - 1.89 / 3.44
+     - 0.79 / 1.47
+   * - no bit set
+     - 1.01 / 1.96
+     - 1.70 / 3.32
+     - 0.71 / 1.39
+   * - trim0 and trim4
+     - 1.00 / 1.96
+     - 1.69 / 3.31
+     - 0.69 / 1.38
+
+Power-up
+--------
+
+The bootstrap capacitors charge only while clk is low. With vdd and vref rising in 1 ns and clk high straight away, the first conversion after power-up returned 181 at tt and no valid code at ss_cold (its conversion did not end in its window) for an input of code 200, and was right at ff_hot. The second and later conversions were right at every corner (power-up bench, same run). The first conversion after power-up must be discarded.
+
+Drawn core
+----------
+
+The comparator, the reset loop and one bit slice are drawn with Magic Tcl scripts from the kit's device generators, as umbra_comparator (648 um2), umbra_reset_loop (1150 um2) and umbra_bit_slice (946 um2). Each has zero DRC errors and an LVS match in its own sign-off configuration. The macro simulates the reset loop and all eight slices from their extracted layouts. The comparator's preamp outputs carry 14 to 15 fF of wiring once drawn, which its preamp was not sized for, so the extracted comparator takes 1.41 ns from release to decision at ss_cold. Until it is resized the macro simulates the comparator's schematic.
+
+.. figure:: plots/layout_core.png
+
+   umbra_bit_slice, umbra_reset_loop and umbra_comparator, top to bottom, drawn by `$PYTHON_EXE doc/plots/layout_core.py` from `make layout` on 2026-12-23.
 
 Design notes
 ------------
 
-The thesis's comparator noise control and its redundant steps are dropped, because at 8 bits the comparator noise and the DAC settling fit the budget without them. The comparator's preamplifier tail is held one pair Vsg above the input during reset and kicked up by a small capacitor at release, so its pair starts with the same overdrive at the first decision (common mode 0.5 V) as at the last (about 0.07 V). The reset loop differs from the thesis in one point: node A is pulled low by the enabled slice once its latch has resolved, not by valid directly, so a metastable decision always leaves the DAC its whole settling window. Every device was resized for 130 nm and 1.2 V.
+The thesis's comparator noise control and its redundant steps are dropped, because at 8 bits the comparator noise and the DAC settling fit the budget without them. The comparator's preamplifier tail is held one pair Vsg above the input during reset and kicked up by a small capacitor at release, so its pair starts with a similar overdrive at the first decision (common mode 0.5 V) as at the last (0.057 V). The latch's inner resets run from a weak inverter, so they hold its inner nodes until the preamp has passed the latch inputs' threshold, which keeps those nodes within the supply. The reset loop differs from the thesis in one point: node A is pulled low by the enabled slice once its latch has resolved, not by valid directly, so a metastable decision always leaves the DAC its whole settling window. Every device was resized for 130 nm and 1.2 V.
 
 Figures
 -------
 
-The measured figures, each with the corner and run that made it, are in the table of results in the README. Figures that miss their limit are listed in signoff/pending.
+The measured figures of every row, each with the corner and run that made it, are in the table of results in the README, and the crossings of the specification's ranges are in the Crossings document. Figures that miss their limit are listed in signoff/pending.
 
 .. figure:: plots/ramp_tt.png
 
-   Codes of the 17-conversion ramp at tt against the ideal mid-code line (ramp bench, `signoff sim signoff/umbra.toml ramp --corner tt --at fsample=25e6`, 2026-12-22).
+   Codes of the 17-conversion ramp at tt against the ideal mid-code line (ramp bench in the sign-off run named in the README, 2026-12-23).
 
 .. figure:: plots/cycle_tt.png
 
-   cmp_en and the top plate of the load array over the eight decisions of one conversion with 1 LSB at the comparator (bitcycle bench at tt, -40 C, 2026-12-22). Each release follows the DAC step's settling by about 0.2 ns.
+   cmp_en and the top plate of the load array over the eight decisions of one conversion with 1 LSB at the comparator (bitcycle bench at tt, -40 C, in the same run). Each release follows the DAC step's settling by about 0.45 ns.
 
-Both plots are drawn by doc/plots/plots.tcl from the records that those runs leave in build/.
+Both plots are drawn by `tclsh doc/plots/plots.tcl RAMP_DIR BITCYCLE_DIR` from the records that those runs leave in build/, with gnuplot.

@@ -21,8 +21,8 @@ MSB settling measured on the wrong edge
 Tap node left floating
    The first reset_loop had pass gates on the taps of stages 2, 4, 6 and 8 only, so trim4 selected nothing, and a word with no bit set left the tap node s floating, which can stall a conversion. The stage-10 gate was added, and a NOR of the other four trim bits now turns on the default tap (trim2) as well. The trim bench runs every one-hot word, the empty word and trim0 with trim4 at every corner, and the reset window grows by 80 ps or more a step at tt.
 
-Trim without effect at ss_cold once drawn
-   With the drawn bit_slice and reset_loop, every trim word gave the same reset window at ss_cold (1.75 to 1.83 ns), and the bit cycle reached 3.5 ns. The enabled slice's done stack held node A low until its enable moved on, and that path (valid falling, the shift flip-flop, the XNOR and the enable inverter) took 0.77 ns from p to enb alone, so the pull-up fought the done stack long after the temporizer had released it. The XNOR, the enable inverter and the valid NAND and buffers were widened, so the temporizer sets the window again. The wider stages and buffers of the temporizer line itself are in the Layout section.
+Trim without effect once drawn (open)
+   With the drawn bit_slice and reset_loop, every trim word gave nearly the same reset window (1.75 to 1.83 ns at ss_cold), and the bit cycle reached 3.5 ns at ss_cold. The enabled slice's done stack holds node A low until its enable moves on, and that path (comparator reset, valid falling, the shift flip-flop, the XNOR and the enable inverter) took 0.77 ns from p to enb alone at ss_cold, so the pull-up fought the done stack long after the temporizer had released it. Widening the XNOR, the enable inverter and the valid NAND and buffers brought the bit cycle to 3.31 ns at ss_cold, but the window still follows the enable path up to trim3 (0.83 ns from cmp_en falling to node A rising at tt, with the temporizer done after 0.41 ns at trim0), so the trim steps are 1 to 5 ps against the 30 ps asked for. A device on valid in series with the done stack would release node A at the comparator's reset and leave the window to the temporizer; it is not built yet.
 
 MSB step short of its settling at ff and 1.08 V
    At the ff_hot_low crossing (ff, 1.08 V, 125 C) the MSB step took 1.30 ns to settle to 0.5 LSB, against a 0.98 ns reset window, so the reset window row missed by 0.32 ns. The drivers and pre-drivers were widened (24 um drivers, 8 um and 4 um pre-drivers), which brought the settling to 0.43 ns there and to 0.37 ns at ff_hot.

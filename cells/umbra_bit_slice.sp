@@ -75,8 +75,9 @@ xm45 done_s bitp vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps
 xm46 done_s bitn vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * DAC drivers on vref
-* Sized for the 64-unit step (1.28 pF): 16 um NMOS gives about 0.7 ns to 0.5 LSB
-* at tt. The PMOS gate swings to vdd, 0.3 V above its source, so it stays off.
+* Sized for the 64-unit step (1.58 pF): 24 um settles it to 0.5 LSB about 0.55 ns
+* after the comparator reset at tt, and 0.43 ns at ff, 1.08 V and 125 C, where 16 um
+* took 1.3 ns. The PMOS gate swings to vdd, above its vref source, so it stays off.
 xm47 bp1 bitp vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xm48 bp1 bitp vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xm49 bp2 bp1 vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u

@@ -38,7 +38,7 @@ cwirecb eoc_clkb vss 8f
 * eoc setup delay
 * A flip-flop takes a pass gate and an inverter to move its pin, so eoc runs
 * through six slow stages before its own driver. They give the pins about
-* 0.27 ns of setup to eoc at tt, and track them over the corners.
+* 0.2 ns of setup to eoc at tt, and track them over the corners.
 xm21 eoc_d1 eoc_clk vdd vdd sg13_lv_pmos w=0.6u l=0.25u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xm22 eoc_d1 eoc_clk vss vss sg13_lv_nmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xm23 eoc_d2 eoc_d1 vdd vdd sg13_lv_pmos w=0.6u l=0.25u ad=0.204p as=0.204p pd=1.88u ps=1.88u

@@ -53,7 +53,8 @@ xm32 b s vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * temporizer line, preset by cmp_en
 * Odd stages are NOR2(x, cmp_en), even stages NAND2(x, enb). A rising cmp_en
 * sets every stage within a gate delay; only its falling edge ripples down the
-* line. Channels of 0.25 um set the stage delay near 60 ps at tt.
+* line. Minimum channels and wide series devices, because the drawn stages
+* drive 4 to 9 fF of wiring each; about 60 ps a stage at tt once drawn.
 xm33 x1_m cmp_en vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xm34 x1 cmp_en x1_m vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xm35 x1 cmp_en vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u

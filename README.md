@@ -18,7 +18,7 @@ The input is tracked while clk is high and sampled on its falling edge. Eight de
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of this repository with an empty HOME, made on 2026-12-23 (48.5 minutes on 8 cores, 331 CPU minutes). In it `signoff run signoff/umbra.toml` simulated bit_slice and reset_loop from their extracted layouts (capacitance only) and every other cell from its schematic, with junction areas and estimated wire loads, so the view of every whole-macro and core row is "bit_slice and reset_loop extracted". The comparator is drawn too, but the macro still simulates its schematic (see Drawn core in the datasheet). Block rows on the sampler, comparator and DAC alone are schematic. Transients use ngspice with KLU and reltol 1e-3, and mismatch rows use fixed seeds. A limit is the specification's unless the row is marked as our own, and those rows guard the design review's findings.
+Every figure below comes from `.ci/run` in a clean clone of this repository with an empty HOME, made on 2026-12-23 (42.7 minutes on 8 cores, 300 CPU minutes; an earlier full run gave the same figures). In it `signoff run signoff/umbra.toml` simulated bit_slice and reset_loop from their extracted layouts (capacitance only) and every other cell from its schematic, with junction areas and estimated wire loads, so the view of every whole-macro and core row is "bit_slice and reset_loop extracted". The comparator is drawn too, but the macro still simulates its schematic (see Drawn core in the datasheet). Block rows on the sampler, comparator and DAC alone are schematic. Transients use ngspice with KLU and reltol 1e-3, and mismatch rows use fixed seeds. A limit is the specification's unless the row is marked as our own, and those rows guard the design review's findings.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

@@ -49,7 +49,7 @@ First review
      - The boosted gate reaches about 2.3 V at ff_hot, so a PMOS on it with its gate on vss sees more than its oxide allows.
      - moderate
      - The boosted PMOS has its well on the boosted node and its gate on the capacitor's bottom plate, and the discharge path has a protection device.
-     - Rows sampler_vgs, sampler_vgd and sampler_vds. Open: the sign-off run sees up to 1.51 V at ff_hot, from the local clkb delay stages kicked through the bottom-plate switch and from the protection device during discharge.
+     - Rows sampler_vgs, sampler_vgd and sampler_vds. The local clkb delay stages that were kicked past the rails are gone, and the rows are met at tt and ss_cold. Open at ff_hot (1.39 V), where the clock buffers' edges overshoot the 1.32 V rail.
    * - R8
      - With 2.1 fF units the top-plate parasitic is 9 to 13% of the array, the range shrinks below the ramp's ends and the end codes saturate.
      - serious
@@ -92,7 +92,7 @@ Second review
      - The top-plate parasitic shrinks the range to +/-0.857 V, so the specified full scale clips by about 6 LSB at its ends.
      - serious
      - Units of 20 fF, no dummy unit (the parasitic stands in for it), and the ramp runs over the full scale on the mid-code levels of codes 0, 17, ..., 255.
-     - The ramp's end codes and fit (codes 0 and 255 at the ends and no code off the line at all three corners, so nothing clips), and row top_parasitic. Open: the parasitic is 2.01 units at tt and 2.20 at ff_hot against the 2 that keep the range within 1 LSB.
+     - The ramp's end codes and fit (codes 0 and 255 at the ends), and row top_parasitic, met with a 4 um unit and the sampler's top-plate junctions halved (1.53, 1.43 and 1.68 units at tt, ss_cold and ff_hot). At ff_hot code 255 still clips, which gives a fit error of 0.97 LSB.
 
 Review of the first landing
 ---------------------------

@@ -1,10 +1,10 @@
 # Drawing procedures shared by the core cells: a PMOS row over a Metal3 channel of
 # tracks over an NMOS row, with vdd and vss rails on the well and substrate taps.
-# A cell script sets cell, ports, over_p, tracks, row_p, rail_p, track_top and
-# track_pitch, then sources this file from the project's root.
+# A cell script sets cell, ports, over_p, tracks, row_p, rail_p, rail_n_gap,
+# track_top and track_pitch, then sources this file from the project's root.
 
 set row_n [expr {$track_top - $track_pitch * ([llength $tracks] - 1) - 0.75}]
-set rail_n [expr {$row_n - 2.6}]
+set rail_n [expr {$row_n - $rail_n_gap}]
 set cursor(p) 0.0
 set cursor(n) 0.0
 set mirror 0

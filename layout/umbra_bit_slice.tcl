@@ -17,8 +17,11 @@ set tracks {
 }
 
 # rows
+# Rows 4 um tall take the wide devices in few fingers, because every finger is
+# one more device for the simulator to evaluate in each slice.
 set row_p 0.0
-set rail_p 2.6
+set rail_p 4.6
+set rail_n_gap 4.6
 set track_top -0.7
 set track_pitch 0.44
 set over_p {}
@@ -40,15 +43,15 @@ mos xm11 n 0.5  0.13 1  poutb   pout    vss
 
 # enable AOI and its inverter
 group
-mos xm12  p 2    0.13 2  en_a    pin     vdd
-mos xm13  p 2    0.13 2  en_a    poutb   vdd
-mos xm14  p 2    0.13 2  en      pinb    en_a
-mos xm15  p 2    0.13 2  en      pout    en_a
+mos xm12  p 2    0.13 1  en_a    pin     vdd
+mos xm13  p 2    0.13 1  en_a    poutb   vdd
+mos xm14  p 2    0.13 1  en      pinb    en_a
+mos xm15  p 2    0.13 1  en      pout    en_a
 mos xm16  n 1    0.13 1  en      pin     en_b
 mos xm17  n 1    0.13 1  en_b    poutb   vss
 mos xm18  n 1    0.13 1  en      pinb    en_c
 mos xm19  n 1    0.13 1  en_c    pout    vss
-mos xm20  p 4    0.13 2  enb     en      vdd
+mos xm20  p 4    0.13 1  enb     en      vdd
 mos xm21  n 2    0.13 1  enb     en      vss
 
 # latch input gates
@@ -84,31 +87,31 @@ mos xm39 n 0.3  0.5  1  ctln    bitn    vss
 # bit inverters
 group
 mos xm40 p 2    0.13 1  bitp    ctlp    vdd
-mos xm41 n 4    0.13 2  bitp    ctlp    vss
+mos xm41 n 4    0.13 1  bitp    ctlp    vss
 mos xm42 p 2    0.13 1  bitn    ctln    vdd
-mos xm43 n 4    0.13 2  bitn    ctln    vss
+mos xm43 n 4    0.13 1  bitn    ctln    vss
 
 # node A pull-down
 group
-mos xm44 n 4    0.13 2  nodea   enb     done_s
-mos xm45 n 4    0.13 2  done_s  bitp    vss
-mos xm46 n 4    0.13 2  done_s  bitn    vss
+mos xm44 n 4    0.13 1  nodea   enb     done_s
+mos xm45 n 4    0.13 1  done_s  bitp    vss
+mos xm46 n 4    0.13 1  done_s  bitn    vss
 
 # DAC drivers
 group
 # The output PMOS sources are on vref while their well stays on vdd.
 mos xm47 p 1.2  0.13 1  bp1     bitp    vdd
 mos xm48 n 0.6  0.13 1  bp1     bitp    vss
-mos xm49  p 8    0.13 4  bp2     bp1     vdd
-mos xm50  n 4    0.13 2  bp2     bp1     vss
-mos xm51  p 24   0.13 12  botp    bp2     vref
-mos xm52  n 24   0.13 12  botp    bp2     vss
+mos xm49  p 8    0.13 2  bp2     bp1     vdd
+mos xm50  n 4    0.13 1  bp2     bp1     vss
+mos xm51  p 24   0.13 6  botp    bp2     vref
+mos xm52  n 24   0.13 6  botp    bp2     vss
 mos xm53 p 1.2  0.13 1  bn1     bitn    vdd
 mos xm54 n 0.6  0.13 1  bn1     bitn    vss
-mos xm55  p 8    0.13 4  bn2     bn1     vdd
-mos xm56  n 4    0.13 2  bn2     bn1     vss
-mos xm57  p 24   0.13 12  botn    bn2     vref
-mos xm58  n 24   0.13 12  botn    bn2     vss
+mos xm55  p 8    0.13 2  bn2     bn1     vdd
+mos xm56  n 4    0.13 1  bn2     bn1     vss
+mos xm57  p 24   0.13 6  botn    bn2     vref
+mos xm58  n 24   0.13 6  botn    bn2     vss
 
 # output flip-flop
 group

@@ -34,6 +34,7 @@ set tracks {
 # rows
 set row_p 0.0
 set rail_p 2.6
+set rail_n_gap 2.6
 set track_top -0.7
 set track_pitch 0.44
 source layout/rows.tcl

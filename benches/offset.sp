@@ -46,11 +46,13 @@ cloadv valid 0 5f
 save cmpp cmpn
 
 * Each trial is one decision from the reset state, judged 2.05 ns after release;
-* a positive outcome means inp was seen above inn. Both common modes use the same
-* mismatch draw, so their difference is the offset's shift along the walk. Search
+* a positive outcome means inp was seen above inn. The run at cm 0.5 searches both
+* common modes on the same mismatch draw, so their difference is the offset's shift
+* along the walk; the run at cm 0.057 searches its own common mode alone. Search
 * state stays in the const plot, because every tran opens a new plot.
 
 let bad = 999
+let skipped = 998
 let offset_high = bad
 let offset_low = bad
 let offset_row = bad
@@ -60,6 +62,9 @@ foreach k 1 2 3
   let found = bad
   if $k = 1
     let wanted = 0.5
+    if abs(cm_row - 0.057) < 1e-6
+      let found = skipped
+    end
   end
   if $k = 2
     let wanted = 0.057
@@ -117,13 +122,15 @@ foreach k 1 2 3
   end
 end
 
-let offset_shift = bad
-if offset_high < bad and offset_low < bad
-  let offset_shift = offset_low - offset_high
+if offset_high < skipped
+  let offset_shift = bad
+  if offset_high < bad and offset_low < bad
+    let offset_shift = offset_low - offset_high
+  end
+  echo offset_high_mv = $&offset_high
+  echo offset_shift_mv = $&offset_shift
 end
-echo offset_high_mv = $&offset_high
 echo offset_low_mv = $&offset_low
-echo offset_shift_mv = $&offset_shift
 echo offset_mv = $&offset_row
 
 source benches/cpu_time.cmd

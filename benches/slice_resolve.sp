@@ -12,7 +12,9 @@ vvref vref_src 0 {vref}
 rvref vref_src vref 10
 
 * track, then the previous slice hands over its pointer
-vstart start_s 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+* Track starts at once, because pout takes about 1 ns to set at ss_cold and the
+* next slice's latch is reset only once it has.
+vstart start_s 0 pwl(0 {vdd} 50p {vdd} 100p 0)
 xstartp startb start_s vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xstartn startb start_s 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 vprev prev_s 0 pwl(0 0 1.5n 0 1.55n {vdd})
@@ -75,7 +77,11 @@ let half = v(vdd_src)[0] / 2
 let tin = -1
 let tdone = -1
 meas tran tin when v(cmpnb)=$&half rise=1
-meas tran tdone when v(nodea)=$&half fall=1
+* Only the last fall of node A counts, and node A must be high before the
+* decision, because the next slice's latch can come up set and pull node A
+* until its reset arrives.
+meas tran tdone when v(nodea)=$&half fall=last
+meas tran nodea_before find v(nodea) at=2.9n
 let tlatch = -1
 let tbit = -1
 meas tran tlatch when v(ctlp)=$&half fall=1
@@ -89,7 +95,7 @@ meas tran ctlp_start find v(ctlp) at=2.9n
 meas tran ctln_start find v(ctln) at=2.9n
 echo latch before the decision ctlp $&ctlp_start ctln $&ctln_start
 echo bits at the end bitp $&bitp_end bitn $&bitn_end
-if tin > 0 and tdone > tin and bitp_end > half and bitn_end < half
+if tin > 0 and tdone > tin and nodea_before > half and bitp_end > half and bitn_end < half
   let resolve_ns = (tdone - tin) * 1e9
 else
   let resolve_ns = 99

@@ -21,7 +21,7 @@ rtrim4 trim4 0 1k
 rcmpp cmpp vdd 1k
 rcmpn cmpn vdd 1k
 
-* a slice's done stack pulls node A low for 0.4 ns, until the shift moves its enable on
+* a slice's done stack pulls node A low for 0.4 ns, until its flip-flop shifts
 vdone done_s 0 pwl(0 0 3n 0 3.05n {vdd} 3.4n {vdd} 3.45n 0)
 xdonea nodea done_s mid 0 sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xdoneb mid done_s 0 0 sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u

@@ -11,8 +11,10 @@ xm4 sh_b pin vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps
 xm5 shm startb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xm6 sh_c shm vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm7 pout valid sh_c vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm8 pout validb sh_d vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm9 sh_d shm vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* Wide, because pout also gates the node A pull-down. It falls 40 to 110 ps after
+* validb, ahead of the shortest temporizer tap at every corner.
+xm8 pout validb sh_d vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm9 sh_d shm vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xm10 poutb pout vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm11 poutb pout vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
@@ -67,10 +69,14 @@ xm41 bitp ctlp vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8
 xm42 bitn ctln vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm43 bitn ctln vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* node A pull-down, enb AND (bitp OR bitn)
+* node A pull-down, pout AND (bitp OR bitn)
 * The comparator therefore resets only after the enabled latch has resolved.
-* One device per slice on node A keeps its capacitance down.
-xm44 nodea enb done_s vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* Gated by pout rather than enb, so node A is let go as soon as the flip-flop
+* shifts and the temporizer alone sets the reset window. The enable follows
+* within two gates, before the comparator is released. Later slices have pout
+* high too, but their bits are held low in reset, so only their done_s nodes
+* load node A. One device per slice on node A keeps its capacitance down.
+xm44 nodea pout done_s vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xm45 done_s bitp vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xm46 done_s bitn vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 

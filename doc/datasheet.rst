@@ -64,7 +64,7 @@ A conversion starts at the falling edge of clk and must end before the next risi
 Trim
 ----
 
-The trim pins select the tap of the reset temporizer, which holds the comparator in reset while the DAC settles. The table gives the shortest reset window and the longest bit cycle with 1 LSB at the comparator for each trim word (trim bench, bit_slice and reset_loop extracted, same run). Below trim4 the window hardly follows the trim, because the enabled slice holds the comparator in reset until its enable has moved on, and that path takes longer than the shorter taps. A word with no bit set acts as trim2, and a word with two bits set acts as roughly the shorter of its taps. The MSB step settles to 0.5 LSB in 0.54, 0.82 and 0.37 ns at tt, ss_cold and ff_hot (bitcycle bench at -40 C), so every word leaves the DAC its settling time.
+The trim pins select the tap of the reset temporizer, which holds the comparator in reset while the DAC settles. The table gives the shortest reset window and the longest bit cycle with 1 LSB at the comparator for each trim word (trim bench at each corner, bit_slice and reset_loop extracted). Each step adds 0.07 to 0.22 ns to the window. A word with no bit set acts as trim2, and a word with two bits set acts as roughly the shorter of its taps. The MSB step settles to 0.5 LSB in 0.50, 0.75 and 0.34 ns at tt, ss_cold and ff_hot (bitcycle bench at -40 C), so every word leaves the DAC its settling time. At ss_cold, trim3 and trim4 give a bit cycle above the 3.4 ns of the default word's row.
 
 .. list-table:: reset window / bit cycle (ns)
    :header-rows: 1
@@ -74,33 +74,33 @@ The trim pins select the tap of the reset temporizer, which holds the comparator
      - ss_cold
      - ff_hot
    * - trim0
-     - 1.00 / 1.96
-     - 1.69 / 3.31
-     - 0.69 / 1.38
+     - 0.68 / 1.74
+     - 1.14 / 2.97
+     - 0.48 / 1.27
    * - trim1
-     - 1.00 / 1.96
-     - 1.69 / 3.31
-     - 0.69 / 1.38
+     - 0.79 / 1.85
+     - 1.30 / 3.07
+     - 0.56 / 1.34
    * - trim2
-     - 1.01 / 1.96
-     - 1.70 / 3.31
-     - 0.71 / 1.39
+     - 0.91 / 1.97
+     - 1.52 / 3.25
+     - 0.64 / 1.43
    * - trim3
-     - 1.04 / 1.98
-     - 1.73 / 3.33
-     - 0.73 / 1.42
+     - 1.03 / 2.09
+     - 1.72 / 3.42
+     - 0.72 / 1.51
    * - trim4
-     - 1.13 / 2.06
-     - 1.89 / 3.44
-     - 0.79 / 1.47
+     - 1.14 / 2.20
+     - 1.91 / 3.60
+     - 0.80 / 1.58
    * - no bit set
-     - 1.01 / 1.96
-     - 1.70 / 3.32
-     - 0.71 / 1.39
+     - 0.91 / 1.97
+     - 1.52 / 3.25
+     - 0.64 / 1.43
    * - trim0 and trim4
-     - 1.00 / 1.96
-     - 1.69 / 3.31
-     - 0.69 / 1.38
+     - 0.73 / 1.79
+     - 1.22 / 3.02
+     - 0.52 / 1.30
 
 Power-up
 --------
@@ -110,7 +110,7 @@ The bootstrap capacitors charge only while clk is low. With vdd and vref rising 
 Drawn core
 ----------
 
-The comparator, the reset loop and one bit slice are drawn with Magic Tcl scripts from the kit's device generators, as umbra_comparator (648 um2), umbra_reset_loop (1150 um2) and umbra_bit_slice (946 um2). Each has zero DRC errors and an LVS match in its own sign-off configuration. The macro simulates the reset loop and all eight slices from their extracted layouts. The comparator's preamp outputs carry 14 to 15 fF of wiring once drawn, which its preamp was not sized for, so the extracted comparator takes 1.41 ns from release to decision at ss_cold. Until it is resized the macro simulates the comparator's schematic.
+The comparator, the reset loop and one bit slice are drawn with Magic Tcl scripts from the kit's device generators, as umbra_comparator (648 um2), umbra_reset_loop (1150 um2) and umbra_bit_slice (956 um2). Each has zero DRC errors and an LVS match in its own sign-off configuration. The macro simulates the reset loop and all eight slices from their extracted layouts. The comparator's preamp outputs carry 14 to 15 fF of wiring once drawn, which its preamp was not sized for, so the extracted comparator takes 1.41 ns from release to decision at ss_cold. Until it is resized the macro simulates the comparator's schematic.
 
 .. figure:: plots/layout_core.png
 
@@ -119,7 +119,7 @@ The comparator, the reset loop and one bit slice are drawn with Magic Tcl script
 Design notes
 ------------
 
-The thesis's comparator noise control and its redundant steps are dropped, because at 8 bits the comparator noise and the DAC settling fit the budget without them. The comparator's preamplifier tail is held one pair Vsg above the input during reset and kicked up by a small capacitor at release, so its pair starts with a similar overdrive at the first decision (common mode 0.5 V) as at the last (0.057 V). The latch's inner resets run from a weak inverter, so they hold its inner nodes until the preamp has passed the latch inputs' threshold, which keeps those nodes within the supply. The reset loop differs from the thesis in one point: node A is pulled low by the enabled slice once its latch has resolved, not by valid directly, so a metastable decision always leaves the DAC its whole settling window. Every device was resized for 130 nm and 1.2 V.
+The thesis's comparator noise control and its redundant steps are dropped, because at 8 bits the comparator noise and the DAC settling fit the budget without them. The comparator's preamplifier tail is held one pair Vsg above the input during reset and kicked up by a small capacitor at release, so its pair starts with a similar overdrive at the first decision (common mode 0.5 V) as at the last (0.057 V). The latch's inner resets run from a weak inverter, so they hold its inner nodes until the preamp has passed the latch inputs' threshold, which keeps those nodes within the supply. The reset loop differs from the thesis in one point: node A is pulled low by the enabled slice once its latch has resolved, not by valid directly, so a metastable decision always leaves the DAC its whole settling window. That pull-down is gated by the slice's shift flip-flop output, which falls as soon as the comparator is back in reset, so node A is let go before the shortest temporizer tap and the trim sets the window. Every device was resized for 130 nm and 1.2 V.
 
 Figures
 -------

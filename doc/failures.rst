@@ -21,8 +21,42 @@ MSB settling measured on the wrong edge
 Tap node left floating
    The first reset_loop had pass gates on the taps of stages 2, 4, 6 and 8 only, so trim4 selected nothing, and a word with no bit set left the tap node s floating, which can stall a conversion. The stage-10 gate was added, and a NOR of the other four trim bits now turns on the default tap (trim2) as well. The trim bench runs every one-hot word, the empty word and trim0 with trim4 at every corner, and the reset window grows by 80 ps or more a step at tt.
 
-Trim without effect once drawn (open)
-   With the drawn bit_slice and reset_loop, every trim word gave nearly the same reset window (1.75 to 1.83 ns at ss_cold), and the bit cycle reached 3.5 ns at ss_cold. The enabled slice's done stack holds node A low until its enable moves on, and that path (comparator reset, valid falling, the shift flip-flop, the XNOR and the enable inverter) took 0.77 ns from p to enb alone at ss_cold, so the pull-up fought the done stack long after the temporizer had released it. Widening the XNOR, the enable inverter and the valid NAND and buffers brought the bit cycle to 3.31 ns at ss_cold, but the window still follows the enable path up to trim3 (0.83 ns from cmp_en falling to node A rising at tt, with the temporizer done after 0.41 ns at trim0), so the trim steps are 1 to 5 ps against the 30 ps asked for. A device on valid in series with the done stack would release node A at the comparator's reset and leave the window to the temporizer; it is not built yet.
+Trim without effect once drawn
+   With the drawn bit_slice and reset_loop, every trim word gave nearly the same reset window (1.75 to 1.83 ns at ss_cold), and the bit cycle reached 3.5 ns at ss_cold. The enabled slice's done stack held node A low until its enable moved on, and that path (comparator reset, valid falling, the shift flip-flop, the XNOR and the enable inverter) took 0.77 ns from p to enb alone at ss_cold, so the pull-up fought the done stack long after the temporizer had released it. Two recorded attempts:
+
+   1. Widening the XNOR, the enable inverter and the valid NAND and buffers brought the bit cycle to 3.31 ns at ss_cold, but the window still followed the enable path up to trim3. In a copy of the trim deck with internal nodes saved (tt, trim0), validb rose 275 ps after cmp_en fell, p fell 255 ps later through the 0.5 um slave pull-down, en rose 220 ps after that and enb fell at 848 ps, while the temporizer's pull-up gate fell at 407 ps. The trim steps were 1.3, 1.5 and 5.4 ps at tt, ss_cold and ff_hot against the 30 ps asked for (trim bench).
+   2. In use: the done stack's top device is gated by pout instead of enb, and the slave pull-down (xm8, xm9) is 4 um instead of 0.5 um. Only the enabled slice has pout high with a bit set, because the later slices hold their latches in reset, so node A is let go as soon as the flip-flop shifts. A device on valid in series with the stack would have released node A about as early, but it would keep no interlock with the shift and would make the stack three devices high.
+
+   With trim0, which leaves the least room, the events after cmp_en falls are these (ps, same copy of the trim deck, second decision):
+
+   ========== ========= ========== ============= ============= ============ ==============
+   corner     pout fall trim0 tap  old enb fall  new enb rise  cmp_en rise  next decision
+   ========== ========= ========== ============= ============= ============ ==============
+   tt         354       408        527           672           745          1062
+   ss_cold    547       707        840           1062          1218         1872
+   ff_hot     251       288        369           478           532          775
+   ========== ========= ========== ============= ============= ============ ==============
+
+   pout falls 54, 160 and 37 ps ahead of the tap, and the enable has left the decided slice 160 to 380 ps and reached the next slice 54 to 156 ps before the comparator is released. The trim bench then gives these shortest windows and longest bit cycles (ns):
+
+   ================ ============= ============= =============
+   word             tt            ss_cold       ff_hot
+   ================ ============= ============= =============
+   trim0            0.682 / 1.743 1.141 / 2.970 0.483 / 1.270
+   trim1            0.785 / 1.847 1.305 / 3.070 0.556 / 1.341
+   trim2            0.913 / 1.975 1.522 / 3.246 0.642 / 1.427
+   trim3            1.033 / 2.095 1.725 / 3.425 0.725 / 1.510
+   trim4            1.141 / 2.203 1.910 / 3.601 0.799 / 1.584
+   no bit set       0.912 / 1.975 1.522 / 3.246 0.641 / 1.427
+   trim0 and trim4  0.729 / 1.791 1.219 / 3.017 0.519 / 1.304
+   ================ ============= ============= =============
+
+   The least step is 0.103, 0.164 and 0.073 ns and the latest eoc 17.6, 28.8 and 12.6 ns at tt, ss_cold and ff_hot. The bitcycle bench gives a cycle of 1.93 and 2.05 ns at tt, 3.25 and 3.22 ns at ss_cold and 1.29 and 1.43 ns at ff_hot (-40 and 125 C), with settling margins of 0.40 and 0.43, 0.77 and 0.73, and 0.26 and 0.29 ns. The msb bench returns both codes at tt.
+
+   The later slices' done_s nodes now hang on node A through their xm44, so node A stalls near 0.4 V for about 75 ps as it falls, and the path from the decision to cmp_en low takes about 40 ps longer at tt. The shorter default window makes up for it where the enable path was longest, so the cycle at ss_cold and -40 C fell from 3.31 to 3.25 ns, but at 125 C it grew by up to 0.04 ns (1.39 to 1.43 ns at ff_hot), and the settling margins fell by up to 0.11 ns.
+
+Resolve testbench started without a track
+   Once the done stack was gated by pout, slice_resolve gave no figure at ss_cold. The testbench held startb low for its first nanosecond, so pout was set only after that, through the 1 um slave pull-up, and took about 1 ns at ss_cold. Until then the next slice's latch, which came out of the operating point with both outputs low, was not reset and pulled node A down, and the testbench took that first fall of node A as the done signal. Track now starts at once, the last fall of node A is taken, and node A must be high just before the decision. The resolve times are 0.31, 0.52 and 0.22 ns at tt, ss_cold and ff_hot.
 
 MSB step short of its settling at ff and 1.08 V
    At the ff_hot_low crossing (ff, 1.08 V, 125 C) the MSB step took 1.30 ns to settle to 0.5 LSB, against a 0.98 ns reset window, so the reset window row missed by 0.32 ns. The drivers and pre-drivers were widened (24 um drivers, 8 um and 4 um pre-drivers), which brought the settling to 0.43 ns there and to 0.37 ns at ff_hot.

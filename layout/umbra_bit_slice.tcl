@@ -6,14 +6,14 @@ set ports {pin pinb pout poutb valid validb startb cmppb cmpnb nodea ctlp ctln b
 
 # channel tracks, top to bottom, each shared by nets that lie side by side, left to right
 set tracks {
-    {sh_a sh_c poutb vref of_a os_a}
+    {sh_a sh_c poutb enb vref of_a os_a}
     {shm en_a ctlp bp2 bn2 eoc_clk}
     {pin cmpnb cmppb sp bitn botn om os}
     {valid en ctln done_s bp1 bn1 eoc_clkb dout}
-    {pout gp bitp omb osb}
-    {sh_b validb enb botp}
+    {gp bitp omb osb}
+    {sh_b pout botp}
     {startb sh_d en_b en_c gn sn nodea of_b os_b}
-    {pinb}
+    {validb pinb}
 }
 
 # rows
@@ -33,8 +33,8 @@ mos xm4  n 0.3  0.13 1  sh_b    pin     vss
 mos xm5  n 0.5  0.13 1  shm     startb  vss
 mos xm6  p 1    0.13 1  sh_c    shm     vdd
 mos xm7  p 1    0.13 1  pout    valid   sh_c
-mos xm8  n 0.5  0.13 1  pout    validb  sh_d
-mos xm9  n 0.5  0.13 1  sh_d    shm     vss
+mos xm8  n 4    0.13 2  pout    validb  sh_d
+mos xm9  n 4    0.13 2  sh_d    shm     vss
 mos xm10 p 1    0.13 1  poutb   pout    vdd
 mos xm11 n 0.5  0.13 1  poutb   pout    vss
 
@@ -90,7 +90,7 @@ mos xm43 n 4    0.13 2  bitn    ctln    vss
 
 # node A pull-down
 group
-mos xm44 n 4    0.13 2  nodea   enb     done_s
+mos xm44 n 4    0.13 2  nodea   pout    done_s
 mos xm45 n 4    0.13 2  done_s  bitp    vss
 mos xm46 n 4    0.13 2  done_s  bitn    vss
 

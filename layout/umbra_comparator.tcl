@@ -3,33 +3,29 @@
 set cell umbra_comparator
 set ports {inp inn cmp_en cmpp cmpn vdd vss}
 
-# The preamp outputs dp and dn stay out of the channel, on two levels of their own
-# over the PMOS row (see below).
+# no tracks over the PMOS row
 set over_p {}
 
-# Channel tracks, top to bottom. The latch nets nest about ltail between inp and
-# inn, so each one has its partner's neighbours, and each pair's tracks are drawn
-# over the same span. Empty tracks keep cmpn off xp and cmpp off xn, which swing
-# against each other as the latch resolves, and keep enb and cmp_en off release
-# and off each other.
-set pairs {{inp inn} {xn xp} {cmpn cmpp}}
+# Channel tracks, top to bottom. The differential nets nest about the middle
+# (inp dp cmpn xp, then xn cmpp dn inn), so each one has its partner's
+# neighbours, and each pair's tracks are drawn over the same span. Of the
+# nestings tried, this one left the least offset in the extracted netlist.
+set pairs {{inp inn} {dp dn} {xn xp} {cmpn cmpp}}
 set tracks {
-    {tail}
     {cmp_en}
-    {}
-    {release}
-    {}
     {enb}
-    {}
+    {release}
+    {kick}
+    {tail}
     {inp}
+    {dp}
     {cmpn}
-    {}
     {xp}
-    {ltail kick}
     {xn}
-    {}
     {cmpp}
+    {dn}
     {inn}
+    {ltail}
 }
 
 # rows
@@ -39,48 +35,6 @@ set rail_n_gap 2.6
 set track_top -0.7
 set track_pitch 0.44
 source layout/rows.tcl
-
-# dp and dn levels
-# Left of the axis dp runs on the upper level and dn on the lower one; right of it
-# they swap, crossing over at the axis. Every strap of either net runs up to the
-# upper level, so the wiring of dp is the mirror image of the wiring of dn.
-set upper [expr {$row_p + 1.56}]
-set lower [expr {$row_p + 0.68}]
-set strap_top [expr {$upper + 0.15}]
-rename drop_p drop_p_track
-rename drop_n drop_n_track
-
-proc preamp_level {net} {
-    if {($net eq "dp") != $::mirror} {return $::upper}
-    return $::lower
-}
-
-proc drop_p {x y net} {
-    if {$net ni {dp dn}} {return [drop_p_track $x $y $net]}
-    rect metal2 [expr {$x - 0.11}] [expr {$y - 0.15}] [expr {$x + 0.11}] $::strap_top
-    cut via1 $x $y
-    cut via2 $x [preamp_level $net]
-    lappend ::preamp($net,$::mirror) $x
-}
-
-# A reset drain beside its latch input's gate column joins it on Metal2 when
-# joined holds that column's x.
-proc drop_n {x y net} {
-    if {$net ni {dp dn}} {return [drop_n_track $x $y $net]}
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.45}] [expr {$x + 0.13}] [expr {$y + 0.15}]
-    cut via1 $x $y
-    if {[info exists ::joined]} {
-        set bottom [expr {$::row_n - 0.27}]
-        rect metal2 [expr {min($x, $::joined) - 0.13}] $bottom [expr {max($x, $::joined) + 0.13}] [expr {$bottom + 0.22}]
-        return
-    }
-    rect metal3 [expr {$x - 0.13}] [expr {$y - 0.45}] [expr {$x + 0.13}] [expr {$y + 0.15}]
-    rect metal4 [expr {$x - 0.11}] [expr {$y - 0.15}] [expr {$x + 0.11}] $::strap_top
-    cut via2 $x $y
-    cut via3 $x $y
-    cut via3 $x [preamp_level $net]
-    lappend ::preamp($net,$::mirror) $x
-}
 
 # left half, from the edge to the axis
 # enable inverter, latch tail and latch resets
@@ -98,31 +52,24 @@ mos xdum1   p 2.5  0.3  1  vdd     vdd     vdd
 mos xm1a    p 5    0.3  2  dp      inp     tail
 mos xm2a    p 5    0.3  2  dn      inn     tail
 
-# cross-coupled NMOS and the latch inputs, A B each, then the input reset
+# cross-coupled NMOS, the input resets and the latch inputs, A B each
 mos xm6a    n 1    0.13 1  cmpn    cmpp    xn
 mos xm7a    n 1    0.13 1  cmpp    cmpn    xp
+mos xmr1    n 0.5  0.13 1  dp      enb     vss
 mos xm3a    n 3    0.3  2  xn      dn      ltail
 mos xm4a    n 3    0.3  2  xp      dp      ltail
-set joined [expr {$cursor(n) - 0.51}]
-mos xmr1    n 0.5  0.13 1  dp      enb     vss
-unset joined
 
-# right half, the mirror image with each pair's devices swapped, so cmpn, xn, dp
-# and inp are drawn as the mirror images of cmpp, xp, dn and inn
-# Every device leaves half a gap free on its right, so the mirror line lies a
-# quarter gap short of the point where the right half starts.
-set axis_x [expr {max($cursor(p), $cursor(n)) - 0.255}]
+# right half, the mirror image with each pair's devices swapped, so cmpn, xn and
+# dp are drawn as the mirror images of cmpp, xp and dn; the input pair keeps A B
 axis
-set joined [expr {$cursor(n) + 1.53}]
-mos xmr2    n 0.5  0.13 1  dn      enb     vss
-unset joined
 mos xm3b    n 3    0.3  2  xn      dn      ltail
 mos xm4b    n 3    0.3  2  xp      dp      ltail
+mos xmr2    n 0.5  0.13 1  dn      enb     vss
 mos xm6b    n 1    0.13 1  cmpn    cmpp    xn
 mos xm7b    n 1    0.13 1  cmpp    cmpn    xp
 
-mos xm1b    p 5    0.3  2  dp      inp     tail
 mos xm2b    p 5    0.3  2  dn      inn     tail
+mos xm1b    p 5    0.3  2  dp      inp     tail
 mos xdum2   p 2.5  0.3  1  vdd     vdd     vdd
 mos xm8b    p 1    0.13 1  cmpn    cmpp    vdd
 mos xm9b    p 1    0.13 1  cmpp    cmpn    vdd
@@ -164,30 +111,11 @@ getcell $stack5 child 0 0 parent [um $xkick] [um [track_y kick]]
 box values 0 0 0 0
 getcell $stack6 child 0 0 parent [um $xtail] [um [track_y tail]]
 rect metal5 [expr {$xkick - 0.15}] [expr {[track_y kick] - 0.15}] [expr {$xcap - 3.0}] [expr {[track_y kick] + 0.15}]
-rect metal6 [expr {$xtail - 0.82}] [expr {min([track_y tail] - 0.82, $ycap)}] $xcap [expr {[track_y tail] + 0.82}]
+rect metal6 [expr {$xtail - 0.82}] [expr {[track_y tail] - 0.82}] $xcap [expr {[track_y tail] + 0.82}]
 lappend taps(kick) $xkick
 lappend taps(tail) $xtail
 set cursor(p) [expr {$xcap + 3.6}]
 set cursor(n) $cursor(p)
-
-# dp and dn levels and their crossover at the axis: dp drops to the lower level
-# on Metal4, and dn climbs to the upper one on Metal2 beneath it
-set xa [expr {$axis_x - 0.55}]
-set xb [expr {$axis_x + 0.55}]
-foreach {net side level x1 x2} [list \
-        dp 0 $upper [expr {[lindex [lsort -real $preamp(dp,0)] 0] - 0.15}] [expr {$xa + 0.15}] \
-        dn 0 $lower [expr {[lindex [lsort -real $preamp(dn,0)] 0] - 0.15}] [expr {$axis_x + 0.15}] \
-        dp 1 $lower [expr {$xb - 0.15}] [expr {[lindex [lsort -real $preamp(dp,1)] end] + 0.15}] \
-        dn 1 $upper [expr {$axis_x - 0.15}] [expr {[lindex [lsort -real $preamp(dn,1)] end] + 0.15}]] {
-    rect metal3 $x1 [expr {$level - 0.11}] $x2 [expr {$level + 0.11}]
-}
-rect metal4 [expr {$xa - 0.11}] [expr {$lower - 0.11}] [expr {$xa + 0.11}] $strap_top
-rect metal4 [expr {$xa - 0.11}] [expr {$lower - 0.11}] [expr {$xb + 0.15}] [expr {$lower + 0.11}]
-cut via3 $xa $upper
-cut via3 $xb $lower
-rect metal2 [expr {$axis_x - 0.11}] [expr {$lower - 0.15}] [expr {$axis_x + 0.11}] $strap_top
-cut via2 $axis_x $lower
-cut via2 $axis_x $upper
 
 # tracks
 foreach pair $pairs {

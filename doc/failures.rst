@@ -156,8 +156,16 @@ Comparator slow at ss_cold once wired (open)
 
    A preamp resized for the wiring was tried next. At cm 0.5 and ss_cold the pair has almost no overdrive once the tail sits at vdd, so dp and dn pass the latch inputs' threshold on the kick charge alone, and the charge that counts is what the pull-up restores during the 1 ns reset. On the extracted netlist a 3 um tail switch gave 1.18 ns, a 7 um kick capacitor 1.19 ns and a 2.5 um pull-up 0.81 ns. A 4 um / 0.5 um pull-up with a 6 um kick capacitor met the release row (0.45, 0.70 and 0.39 ns), but the macro's cmpdelay testbench still took 0.88 ns at ss_cold, the offset at cm 0.057 rose to 8.28 mV at tt (30 samples), because the stronger kick turns the 0.8 fF by which dn outweighs dp into millivolts (nominal 1.4 mV at cm 0.5 and 3.0 mV at cm 0.057, against -0.6 and 0.3 mV before), and the larger pull-up draws several times the static current. That sizing was not kept.
 
+   Two more layouts were drawn and extracted. Their figures come from cmp_release, and from the offset and cmpdelay testbenches with the extracted comparator in place of its schematic, the offset at tt without mismatch. In the first, dp and dn left the channel for two tracks of their own over the PMOS row, an empty track apart, and every strap of either net ran up to the higher track. They carried 9.9 and 9.5 fF, 2.3 fF of it between the two, and the release row gave 0.47, 1.06 and 0.39 ns at tt, ss_cold and ff_hot (627 um2). The offset moved to 2.5 mV at cm 0.5 and 4.5 mV at cm 0.057, against 0.8 and 2.0 mV for the committed layout on the same testbenches, because dn ran nearer the channel than dp and took 0.5 fF more from enb.
+
+   In the second, the input pair was drawn A B A B with the right half mirrored like the latch pairs, dp and dn changed levels at a crossover on the axis, so each was drawn as the mirror image of the other, and each reset drain joined its latch input's gate column on Metal2, which left two straps across the channel for each net instead of three. dp and dn carried 8.4 and 8.3 fF (690 um2). Empty tracks kept cmpn off xp and cmpp off xn, but the latch tracks no longer lay symmetrically in the channel, and the latch nets ended up as much as 1 fF apart (xp 16.5 fF against 15.6 fF on xn, 0.94 fF from enb to cmpn against 0.26 fF to cmpp). The offset went to -6.0 mV at cm 0.5 and -14.7 mV at cm 0.057, and the cm 0.07 case of the release row decided the wrong way at every corner (the cm 0.5 case took 0.37, 0.87 and 0.30 ns). Neither layout was kept.
+
+   Edits to those two netlists show what the row needs. With the first layout's netlist at ss_cold, removing the 2.3 fF between dp and dn saves 0.01 ns, because the two rise together. Scaling the rest of dp and dn to 40% (about 4 fF each) gives 0.79 ns, and also cutting the 6 fF couplings from cmpn to xp and from cmpp to xn, on neighbouring tracks, to a fifth gives 0.76 ns. Cutting the couplings of ltail and between tail and release as well gives 0.72 ns. In the second layout's netlist, averaging every latch net's couplings with those of its partner brings the offset to -0.1 mV and gives 0.40 ns at tt and 0.90 ns at ss_cold. The row therefore needs about 4 fF on dp and dn, cmpn and cmpp each kept a track away from xp and xn, and the latch tracks placed so that each has the same crossings as its partner. With 13 to 16 channel tracks, a strap across the channel costs dp and dn about 1 fF, which is why 4 fF needs the latch inputs to reach dp and dn without crossing the channel.
+
 Comparator offset from the input units' stripe order
    Drawing each input unit with tail on its two outer stripes and dp or dn on the middle one took 2 fF of wiring off dp and dn, but moved the extracted offset at tt from -0.6 mV to -6 mV, with dp 0.6 fF heavier than dn. The dynamic preamp integrates its tail current onto dp and dn, so a fraction of a femtofarad between them is worth millivolts at the input. The units keep dp and dn on their outer stripes.
 
 Release node kicked by enb (open)
    In the extracted comparator, release runs on the track beside enb with 8.1 fF between them, and enb swings the other way. The weak release inverter cannot hold its output, which goes about 0.35 V past both rails, so the extracted comparator reaches 1.43 V on xmrel_n at ss_cold and 1.61 V at ff_hot, where the schematic gives 1.29 and 1.40 V. The channel order has to keep release away from enb before the drawn comparator goes into the macro.
+
+   On cmpdelay with the extracted comparator, the committed layout reaches 1.53 V on xmrel_n at tt and 1.43 V at ss_cold, with release 330 mV past both rails. In the first of the two layouts recorded under the slow comparator, release lay between tail and an empty track, with cmp_en beyond the empty track and enb beyond cmp_en (1.7 fF to enb, 1.8 fF to cmp_en and 5.2 fF to tail). tail and cmp_en move with release and cancel most of the kick from enb, so release went only 72 mV past vdd at tt. enb itself lay beside cmp_en, however, and went 130 mV past vdd, so xmi_n reached 1.33 V at tt (1.24 V at ss_cold on xmk_n). In the second, release had an empty track on either side, with cmp_en and enb a track further out (1.8 and 3.7 fF), and went 150 mV above vdd and 190 mV below vss, so xmrel_p reached 1.39 V at tt and 1.29 V at ss_cold. release needs neighbours that move with it (tail, kick or cmp_en) with enb at least two tracks away, and enb needs a track of its own between it and cmp_en.

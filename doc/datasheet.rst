@@ -49,22 +49,22 @@ A conversion starts at the falling edge of clk and must end before the next risi
      - ss_cold
      - ff_hot
    * - clk fall to eoc rise, longest conversion (ns)
-     - 15.9
-     - 26.5
-     - 11.4
+     - 14.6
+     - 23.7
+     - 10.7
    * - eoc rise to the next clk rise, least (ns)
-     - 14.1
-     - 3.53
-     - 18.6
+     - 15.4
+     - 6.33
+     - 19.3
    * - last data pin crossing to eoc rise, least (ns)
-     - 0.196
-     - 0.166
+     - 0.194
+     - 0.165
      - 0.211
 
 Trim
 ----
 
-The trim pins select the tap of the reset temporizer, which holds the comparator in reset while the DAC settles. The table gives the shortest reset window and the longest bit cycle with 1 LSB at the comparator for each trim word (trim bench at each corner, bit_slice and reset_loop extracted). Each step adds 0.07 to 0.22 ns to the window. A word with no bit set acts as trim2, and a word with two bits set acts as roughly the shorter of its taps. The MSB step settles to 0.5 LSB in 0.50, 0.75 and 0.34 ns at tt, ss_cold and ff_hot (bitcycle bench at -40 C), so every word leaves the DAC its settling time. At ss_cold, trim3 and trim4 give a bit cycle above the 3.4 ns of the default word's row.
+The trim pins select the tap of the reset temporizer, which holds the comparator in reset while the DAC settles. The table gives the shortest reset window and the longest bit cycle with 1 LSB at the comparator for each trim word (trim bench at each corner in the sign-off run named in the README, bit_slice and reset_loop extracted). Each step adds 0.06 to 0.18 ns to the window. A word with no bit set acts as trim2, and a word with two bits set acts as roughly the shorter of its taps. The MSB step settles to 0.5 LSB in 0.52, 0.78 and 0.35 ns at tt, ss_cold and ff_hot (bitcycle bench at -40 C, same run), so every word leaves the DAC its settling time, and every word keeps the bit cycle within 3.4 ns.
 
 .. list-table:: reset window / bit cycle (ns)
    :header-rows: 1
@@ -74,33 +74,33 @@ The trim pins select the tap of the reset temporizer, which holds the comparator
      - ss_cold
      - ff_hot
    * - trim0
-     - 0.68 / 1.74
-     - 1.14 / 2.97
-     - 0.48 / 1.27
+     - 0.61 / 1.62
+     - 1.00 / 2.81
+     - 0.44 / 1.19
    * - trim1
-     - 0.79 / 1.85
-     - 1.30 / 3.07
-     - 0.56 / 1.34
+     - 0.70 / 1.71
+     - 1.14 / 2.88
+     - 0.50 / 1.25
    * - trim2
-     - 0.91 / 1.97
-     - 1.52 / 3.25
-     - 0.64 / 1.43
+     - 0.81 / 1.82
+     - 1.33 / 2.99
+     - 0.58 / 1.32
    * - trim3
-     - 1.03 / 2.09
-     - 1.72 / 3.42
-     - 0.72 / 1.51
+     - 0.91 / 1.92
+     - 1.49 / 3.12
+     - 0.65 / 1.40
    * - trim4
-     - 1.14 / 2.20
-     - 1.91 / 3.60
-     - 0.80 / 1.58
+     - 1.00 / 2.01
+     - 1.63 / 3.25
+     - 0.71 / 1.46
    * - no bit set
-     - 0.91 / 1.97
-     - 1.52 / 3.25
-     - 0.64 / 1.43
+     - 0.81 / 1.82
+     - 1.33 / 2.99
+     - 0.58 / 1.32
    * - trim0 and trim4
-     - 0.73 / 1.79
-     - 1.22 / 3.02
-     - 0.52 / 1.30
+     - 0.65 / 1.66
+     - 1.07 / 2.84
+     - 0.47 / 1.22
 
 Power-up
 --------
@@ -110,7 +110,7 @@ The bootstrap capacitors charge only while clk is low. With vdd and vref rising 
 Drawn core
 ----------
 
-The comparator, the reset loop and one bit slice are drawn with Magic Tcl scripts from the kit's device generators, as umbra_comparator (648 um2), umbra_reset_loop (1150 um2) and umbra_bit_slice (956 um2). Each has zero DRC errors and an LVS match in its own sign-off configuration. The macro simulates the reset loop and all eight slices from their extracted layouts. The comparator's preamp outputs carry 14 to 15 fF of wiring once drawn, which its preamp was not sized for, so the extracted comparator takes 1.41 ns from release to decision at ss_cold. Until it is resized the macro simulates the comparator's schematic.
+The comparator, the reset loop and one bit slice are drawn with Magic Tcl scripts from the kit's device generators, as umbra_comparator (648 um2), umbra_reset_loop (1318 um2) and umbra_bit_slice (1113 um2). The rows of the reset loop and the bit slice are 4 um tall, so that no device there needs more than two fingers. Each has zero DRC errors and an LVS match in its own sign-off configuration. The macro simulates the reset loop and all eight slices from their extracted layouts. The comparator's preamp outputs carry 14 to 15 fF of wiring once drawn, which its preamp was not sized for, so the extracted comparator takes 1.41 ns from release to decision at ss_cold. Until it is resized the macro simulates the comparator's schematic.
 
 .. figure:: plots/layout_core.png
 
@@ -132,6 +132,6 @@ The measured figures of every row, each with the corner and run that made it, ar
 
 .. figure:: plots/cycle_tt.png
 
-   cmp_en and the top plate of the load array over the eight decisions of one conversion with 1 LSB at the comparator (bitcycle bench at tt, -40 C, in the same run). Each release follows the DAC step's settling by about 0.45 ns.
+   cmp_en and the top plate of the load array over the eight decisions of one conversion with 1 LSB at the comparator (bitcycle bench at tt, -40 C, in the same run). The shortest reset window exceeds the MSB step's settling to 0.5 LSB by 0.27 ns.
 
 Both plots are drawn by `tclsh doc/plots/plots.tcl RAMP_DIR BITCYCLE_DIR` from the records that those runs leave in build/, with gnuplot.

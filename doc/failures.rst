@@ -55,8 +55,10 @@ Trim without effect once drawn
 
    The later slices' done_s nodes now hang on node A through their xm44, so node A stalls near 0.4 V for about 75 ps as it falls, and the path from the decision to cmp_en low takes about 40 ps longer at tt. The shorter default window makes up for it where the enable path was longest, so the cycle at ss_cold and -40 C fell from 3.31 to 3.25 ns, but at 125 C it grew by up to 0.04 ns (1.39 to 1.43 ns at ff_hot), and the settling margins fell by up to 0.11 ns.
 
+   The figures above were taken before the rows of both cells were made 4 um tall (see Sign-off run), which left fewer fingers and made the temporizer about 13% faster. In the sign-off run at commit f2a60b6 the least trim step is 89, 140 and 62 ps, the latest eoc 16.1, 26.3 and 11.7 ns, the bit cycle 1.77 and 1.89, 2.99 and 2.96, and 1.19 and 1.33 ns, and the settling margin 0.27 and 0.29, 0.53 and 0.51, and 0.18 and 0.21 ns at tt, ss_cold and ff_hot (-40 and 125 C).
+
 Resolve testbench started without a track
-   Once the done stack was gated by pout, slice_resolve gave no figure at ss_cold. The testbench held startb low for its first nanosecond, so pout was set only after that, through the 1 um slave pull-up, and took about 1 ns at ss_cold. Until then the next slice's latch, which came out of the operating point with both outputs low, was not reset and pulled node A down, and the testbench took that first fall of node A as the done signal. Track now starts at once, the last fall of node A is taken, and node A must be high just before the decision. The resolve times are 0.31, 0.52 and 0.22 ns at tt, ss_cold and ff_hot.
+   Once the done stack was gated by pout, slice_resolve gave no figure at ss_cold. The testbench held startb low for its first nanosecond, so pout was set only after that, through the 1 um slave pull-up, and took about 1 ns at ss_cold. Until then the next slice's latch, which came out of the operating point with both outputs low, was not reset and pulled node A down, and the testbench took that first fall of node A as the done signal. Track now starts at once, the last fall of node A is taken, and node A must be high just before the decision. The resolve times were 0.31, 0.52 and 0.22 ns at tt, ss_cold and ff_hot, and are 0.29, 0.49 and 0.20 ns with the taller rows.
 
 MSB step short of its settling at ff and 1.08 V
    At the ff_hot_low crossing (ff, 1.08 V, 125 C) the MSB step took 1.30 ns to settle to 0.5 LSB, against a 0.98 ns reset window, so the reset window row missed by 0.32 ns. The drivers and pre-drivers were widened (24 um drivers, 8 um and 4 um pre-drivers), which brought the settling to 0.43 ns there and to 0.37 ns at ff_hot.
@@ -181,10 +183,10 @@ Comparator input pair into the well tap
    The 10 um input devices were first drawn as two fingers of 2.5 um per unit, which reached the NWell tap at the top of the 2 um row and broke pSD, Cont and nBuLay rules in 46 places. The comparator's PMOS row is 0.5 um taller.
 
 Comparator offset from its wiring
-   The first comparator layout drew every latch pair as A B A B B A B A, kept one track per net in a plain order and put the kick track beside xn. The extracted comparator decided the wrong way with 1 LSB at cm 0.5 at tt and ff_hot, and a sweep at tt put its offset at about 4.5 mV, with 30.4 fF of wiring on cmpn against 27.1 fF on cmpp and 4.5 fF from kick to xn. The right half is now the mirror image of the left with each latch pair's devices swapped, so cmpn, xn and the input resets are drawn as the mirror images of cmpp, xp and their partners, the kick track runs only beside the capacitor, and the channel order was chosen among the nested orders by the extracted offset, which is now -0.6 mV at cm 0.5 and 0.3 mV at cm 0.07 (tt). The input pair stays A B B A, so dp and dn still differ by about 0.7 fF.
+   The first comparator layout drew every latch pair as A B A B B A B A, kept one track per net in a plain order and put the kick track beside xn. The extracted comparator decided the wrong way with 1 LSB at cm 0.5 at tt and ff_hot, and a sweep at tt put its offset at about 4.5 mV, with 30.4 fF of wiring on cmpn against 27.1 fF on cmpp and 4.5 fF from kick to xn. The right half is now the mirror image of the left with each latch pair's devices swapped, so cmpn, xn and the input resets are drawn as the mirror images of cmpp, xp and their partners, the kick track runs only beside the capacitor, and the channel order was chosen among the nested orders by the extracted offset, which is now -0.6 mV at cm 0.5 and 0.3 mV at cm 0.07 (tt). On today's offset testbench, with the extracted comparator in place of its schematic, the same layout gives 0.8 mV at cm 0.5 and 2.0 mV at cm 0.057 (tt, no mismatch). The input pair stays A B B A, so dp and dn still differ by about 0.7 fF.
 
 Comparator slow at ss_cold once wired (open)
-   With 1 LSB at cm 0.5 the extracted comparator takes 1.33 ns from release to decision at ss_cold, against 0.51 ns on the schematic and a limit of 0.75 ns, while tt and ff_hot stay within it (0.49 and 0.37 ns, schematic 0.28 and 0.24 ns). The bench resets for 1 ns between decisions; with a 2 ns reset the same case takes 1.02 ns, because the weak pull-up restores the tail more fully. The preamp outputs dp and dn carry 14 to 15 fF of wiring. On the schematic at ss_cold, with the earlier bench's 1.2 ns reset, every 3 fF added to dp and dn added about 0.17 ns at cm 0.5 (0.77 ns with 3 fF, 1.35 ns with 15 fF), and removing the wiring on dp and dn alone from an earlier extracted netlist brought that case from no decision within 1.3 ns back to 0.65 ns. The preamp has to be sized for about 15 fF on each output.
+   With 1 LSB at cm 0.5 the extracted comparator took 1.33 ns from release to decision at ss_cold on the cmp_release testbench of that time (1.41 ns in the sign-off run of the layout in use), against 0.51 ns on the schematic and a limit of 0.75 ns, while tt and ff_hot stay within it (0.49 and 0.37 ns, schematic 0.28 and 0.24 ns). The bench resets for 1 ns between decisions; with a 2 ns reset the same case takes 1.02 ns, because the weak pull-up restores the tail more fully. The preamp outputs dp and dn carry 14 to 15 fF of wiring. On the schematic at ss_cold, with the earlier bench's 1.2 ns reset, every 3 fF added to dp and dn added about 0.17 ns at cm 0.5 (0.77 ns with 3 fF, 1.35 ns with 15 fF), and removing the wiring on dp and dn alone from an earlier extracted netlist brought that case from no decision within 1.3 ns back to 0.65 ns. The preamp has to be sized for about 15 fF on each output.
 
    Scaling only the dp and dn wiring in the extracted netlist gives 0.70 ns at ss_cold with 30% of it (about 4.4 fF each) and 0.79 ns with 40%, so the layout must bring each of them to about 4 fF. Moving the resets beside the latch inputs, taking tail, inp and inn onto tracks over the PMOS row and leaving an empty track on each side of dp and dn brought them to 8.2 to 8.7 fF each and the cm 0.5 case to 0.87 ns at ss_cold. That channel gave dn 0.4 to 0.7 fF more coupling to cmp_en than dp and left cmpn alone beside enb, so the cm 0.07 case decided the wrong way at every corner, and the script was not changed. The rest of dp's load sits next to the devices (about 1.4 fF to dn from crossings, 1.3 fF to xp at the latch input's gate column, 1.3 fF to vss and 0.9 fF to tail), so 4 fF also needs dp and dn taken off the channel.
 
@@ -203,3 +205,11 @@ Release node kicked by enb (open)
    In the extracted comparator, release runs on the track beside enb with 8.1 fF between them, and enb swings the other way. The weak release inverter cannot hold its output, which goes about 0.35 V past both rails, so the extracted comparator reaches 1.43 V on xmrel_n at ss_cold and 1.61 V at ff_hot, where the schematic gives 1.29 and 1.40 V. The channel order has to keep release away from enb before the drawn comparator goes into the macro.
 
    On cmpdelay with the extracted comparator, the committed layout reaches 1.53 V on xmrel_n at tt and 1.43 V at ss_cold, with release 330 mV past both rails. In the first of the two layouts recorded under the slow comparator, release lay between tail and an empty track, with cmp_en beyond the empty track and enb beyond cmp_en (1.7 fF to enb, 1.8 fF to cmp_en and 5.2 fF to tail). tail and cmp_en move with release and cancel most of the kick from enb, so release went only 72 mV past vdd at tt. enb itself lay beside cmp_en, however, and went 130 mV past vdd, so xmi_n reached 1.33 V at tt (1.24 V at ss_cold on xmk_n). In the second, release had an empty track on either side, with cmp_en and enb a track further out (1.8 and 3.7 fF), and went 150 mV above vdd and 190 mV below vss, so xmrel_p reached 1.39 V at tt and 1.29 V at ss_cold. release needs neighbours that move with it (tail, kick or cmp_en) with enb at least two tracks away, and enb needs a track of its own between it and cmp_en.
+
+Sign-off run
+------------
+
+Sign-off run over its half hour (open)
+   The first full sign-off run with bit_slice and reset_loop simulated extracted took 42.7 minutes of wall time and 300 CPU minutes on 8 cores, against the half hour that CI is given. Magic extracts each finger as a device of its own, so the extracted slice had 138 devices against 76 on its schematic and reset_loop had 157 against 104, and every device costs a PSP evaluation at each Newton iteration. Merging the parallel fingers in a copy of an extracted msb deck, as a test only, cut its analysis time from 111 to 68 s at tt. The rows of both cells are now 4 um tall, so that no device needs more than two fingers (98 and 108 devices), which brought msb at tt from 120 to 101 CPU seconds and bitcycle at ss_cold from 251 to 175 s with the slice alone, and the run of the offset testbench at cm 0.057 now searches its own common mode alone, which halves its CPU time. A larger maximum step in the whole-macro decks (100 and 200 ps), trapezoidal integration, trtol 10, looser abstol and vntol, and device bypass each saved at most 8% on msb at tt and were not used.
+
+   The sign-off run at commit f2a60b6, with both changes, took 34.6 minutes of wall time and 218 CPU minutes of simulation (mc2 60, ramp 47, meta 44, trim 20, offset 17 and bitcycle 16 minutes). The simulations alone would fill 8 cores for 27 minutes, but the 40 MS/s ramp is the last long run that the rows' order starts, 22 minutes in, and it runs alone for its last 2.5 minutes. The rest of the time goes to the faults, the drawn cells' configurations, the tests and the layout. Further cuts would need fewer devices in the slice or fewer runs of the rows, so the half hour is listed as missed in signoff/pending.

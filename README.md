@@ -18,23 +18,23 @@ The input is tracked while clk is high and sampled on its falling edge. Eight de
 
 ## Results
 
-Every figure below comes from `.ci/run` in a clean clone of this repository with an empty HOME, made on 2026-12-23 (42.7 minutes on 8 cores, 300 CPU minutes; an earlier full run gave the same figures). In it `signoff run signoff/umbra.toml` simulated bit_slice and reset_loop from their extracted layouts (capacitance only) and every other cell from its schematic, with junction areas and estimated wire loads, so the view of every whole-macro and core row is "bit_slice and reset_loop extracted". The comparator is drawn too, but the macro still simulates its schematic (see Drawn core in the datasheet). Block rows on the sampler, comparator and DAC alone are schematic. Transients use ngspice with KLU and reltol 1e-3, and mismatch rows use fixed seeds. A limit is the specification's unless the row is marked as our own, and those rows guard the design review's findings.
+Every figure below comes from `.ci/run` in a clean clone of this repository with an empty HOME, made on 2026-12-23 at commit f2a60b6 (34.6 minutes on 8 cores, 218 CPU minutes of simulation, which misses the half hour CI is given and is listed in signoff/pending). In it `signoff run signoff/umbra.toml` simulated bit_slice and reset_loop from their extracted layouts (capacitance only) and every other cell from its schematic, with junction areas and estimated wire loads, so the view of every whole-macro and core row is "bit_slice and reset_loop extracted". The comparator is drawn too, but the macro still simulates its schematic (see Drawn core in the datasheet). Block rows on the sampler, comparator and DAC alone are schematic. Transients use ngspice with KLU and reltol 1e-3, and mismatch rows use fixed seeds. A limit is the specification's unless the row is marked as our own, and those rows guard the design review's findings.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | ramp fit error, 17 conversions over +/-0.9 V | at most 1 LSB | 0 | 0 | 0.97 |
-| ramp eoc slack to the window's end | at least 0 ns | 14.1 | 3.53 | 18.6 |
-| eoc slack 50 uV above the MSB and 128/129 thresholds | at least 0 ns | 13.8 | 2.00 | 18.5 |
-| bit cycle at 1 LSB, -40 C / 125 C | at most 3.4 ns | 1.93 / 2.02 | 3.31 / 3.22 | 1.27 / 1.39 |
+| ramp eoc slack to the window's end | at least 0 ns | 15.4 | 6.33 | 19.3 |
+| eoc slack 50 uV above the MSB and 128/129 thresholds | at least 0 ns | 15.1 | 4.71 | 19.2 |
+| bit cycle at 1 LSB, -40 C / 125 C | at most 3.4 ns | 1.77 / 1.89 | 2.99 / 2.96 | 1.19 / 1.33 |
 | bits resolved, 20 samples at -40 C and at 125 C | at least 8 | | 8 | |
 | comparator offset sigma, cm 0.5 / cm 0.057, 30 samples (schematic) | at most 5 mV | 3.07 / 4.96 | 2.31 / 4.19 | 4.24 / 6.82 (missed) |
-| power from vdd and vref at 25 MS/s | at most 0.6 mW | 0.566 | | |
-| 40 MS/s ramp: eoc slack, fit error (stretch) | at least 0 ns, at most 1 LSB | 2.83, 0 | | |
-| pin setup to eoc over the ramp (our own) | at least 0.1 ns | 0.196 | 0.166 | 0.211 |
+| power from vdd and vref at 25 MS/s | at most 0.6 mW | 0.538 | | |
+| 40 MS/s ramp: eoc slack, fit error (stretch) | at least 0 ns, at most 1 LSB | 4.10, 0 | | |
+| pin setup to eoc over the ramp (our own) | at least 0.1 ns | 0.194 | 0.165 | 0.211 |
 | codes 64 and 191 exact (our own) | 0 LSB | 0 | 0 | 0 |
-| reset window less MSB settling, -40 C / 125 C (our own) | at least 0 ns | 0.45 / 0.46 | 0.88 / 0.80 | 0.27 / 0.30 |
-| growth of the reset window per trim step (our own) | at least 0.03 ns | 0.0013 (missed) | 0.0015 (missed) | 0.0054 (missed) |
-| clk fall to eoc over every trim word (our own) | at most 30 ns | 16.8 | 27.8 | 12.1 |
+| reset window less MSB settling, -40 C / 125 C (our own) | at least 0 ns | 0.27 / 0.29 | 0.53 / 0.51 | 0.18 / 0.21 |
+| growth of the reset window per trim step (our own) | at least 0.03 ns | 0.089 | 0.140 | 0.062 |
+| clk fall to eoc over every trim word (our own) | at most 30 ns | 16.1 | 26.3 | 11.7 |
 | first valid conversion after power-up (our own) | at most the 2nd | 2nd | 2nd | 1st |
 | comparator release to decision at 1 LSB (our own, schematic) | at most 0.75 ns | 0.29 | 0.67 | 0.25 |
 | comparator largest device voltage (our own, schematic) | at most 1.32 V | 1.30 | 1.29 | 1.40 (missed) |
@@ -47,8 +47,8 @@ The drawn cells pass their own configurations (zero DRC errors, an LVS match, on
 
 | cell | area | row on the extracted cell | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| umbra_bit_slice | 946 um2 | decision latch resolve, at most 1.0 ns | 0.30 | 0.53 | 0.21 |
-| umbra_reset_loop | 1150 um2 | temporizer at trim2, at most 1.2 ns | 0.64 | 1.08 | 0.45 |
+| umbra_bit_slice | 1113 um2 | decision latch resolve, at most 1.0 ns | 0.29 | 0.49 | 0.20 |
+| umbra_reset_loop | 1318 um2 | temporizer at trim2, at most 1.2 ns | 0.56 | 0.94 | 0.40 |
 | umbra_comparator | 648 um2 | release to decision, at most 0.75 ns | 0.52 | 1.41 (missed) | 0.42 |
 
 The ramp's power includes 34 uA of vdd current between eoc and the next rising clk edge at tt. The ramp's fit error at ff_hot comes from code 255, which clips at the top of the range because the DAC's steps are short by (Cp - 1 unit) / 128. The SNDR and model-agreement rows wait for the behavioural model. Each block's shortest bench was also run at the crossings of the specification's ranges, and its results are in the Crossings document. Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their figures and reasons.

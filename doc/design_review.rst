@@ -116,12 +116,12 @@ The landed circuit was read cell by cell and its benches were rerun. Each case b
    * - C2
      - reset_loop had no pass gate from the stage-10 tap, so with trim4 high, or with no trim bit set, the tap node floated and a conversion could stall.
      - serious
-     - The fifth tap is wired, and a word with no bit set selects the default tap (trim2). Two bits set put two taps on the tap node, which agree once the later one has rippled.
+     - The fifth tap is wired, and a word with no bit set selects the default tap (trim2). Two bits set put two taps on the tap node, which agree once the later one has rippled. The enabled slice's node A pull-down is gated by its shift flip-flop output, so node A is let go before the shortest tap and every trim step lengthens the reset window.
      - Rows trim_step and trim_eoc (trim bench over the five one-hot words, the empty word and trim0 with trim4, at every corner).
    * - C3
      - The offset moved with the common mode (paired sigma 1.9 mV at tt between cm 0.5 and 0.057 V), a DNL error that no row saw, and the low point was set at 0.07 V.
      - serious
-     - The offset row runs at cm 0.5 and 0.057 V at every corner, and each offset run measures both common modes on one mismatch draw and prints their difference for the model. A redesign for a smaller offset and shift was tried and not kept (Design failures, Comparator). Open: 6.8 mV at ff_hot and cm 0.057.
+     - The offset row runs at cm 0.5 and 0.057 V at every corner, and for every sample the run at cm 0.5 measures both common modes on one mismatch draw and prints their difference for the model. A redesign for a smaller offset and shift was tried and not kept (Design failures, Comparator). Open: 6.8 mV at ff_hot and cm 0.057.
      - Row offset; the offset bench's offset_shift_mv. The model's dnl and sndr rows come with the model.
    * - C4
      - The comparator tail was kicked above vdd (56 mV at tt, 129 mV at ss_cold), and the tail switch saw 1.32 V at ff_hot. A bench over every device then found 1.40 V across a latch input at tt, from dp and dn kicking xn and xp above vdd at release.

@@ -55,7 +55,7 @@ Trim without effect once drawn
 
    The later slices' done_s nodes now hang on node A through their xm44, so node A stalls near 0.4 V for about 75 ps as it falls, and the path from the decision to cmp_en low takes about 40 ps longer at tt. The shorter default window makes up for it where the enable path was longest, so the cycle at ss_cold and -40 C fell from 3.31 to 3.25 ns, but at 125 C it grew by up to 0.04 ns (1.39 to 1.43 ns at ff_hot), and the settling margins fell by up to 0.11 ns.
 
-   The figures above were taken before the rows of both cells were made 4 um tall (see Sign-off run), which left fewer fingers and made the temporizer about 13% faster. In the sign-off run at commit f2a60b6 the least trim step is 89, 140 and 62 ps, the latest eoc 16.1, 26.3 and 11.7 ns, the bit cycle 1.77 and 1.89, 2.99 and 2.96, and 1.19 and 1.33 ns, and the settling margin 0.27 and 0.29, 0.53 and 0.51, and 0.18 and 0.21 ns at tt, ss_cold and ff_hot (-40 and 125 C).
+   The figures above were taken before the rows of both cells were made 4 um tall (see Sign-off run), which left fewer fingers and made the temporizer about 13% faster. In the sign-off run at commit f2a60b6 the least trim step is 89, 140 and 62 ps, the latest eoc 16.1, 26.3 and 11.7 ns, the bit cycle 1.77 and 1.89, 2.99 and 2.96, and 1.19 and 1.33 ns, and the settling margin 0.27 and 0.29, 0.53 and 0.51, and 0.18 and 0.21 ns at tt, ss_cold and ff_hot (-40 and 125 C). A copy of that run's trim deck at trim0, with internal nodes saved, has pout falling 33, 118 and 25 ps ahead of the tap's pull-up gate at tt, ss_cold and ff_hot.
 
 Resolve testbench started without a track
    Once the done stack was gated by pout, slice_resolve gave no figure at ss_cold. The testbench held startb low for its first nanosecond, so pout was set only after that, through the 1 um slave pull-up, and took about 1 ns at ss_cold. Until then the next slice's latch, which came out of the operating point with both outputs low, was not reset and pulled node A down, and the testbench took that first fall of node A as the done signal. Track now starts at once, the last fall of node A is taken, and node A must be high just before the decision. The resolve times were 0.31, 0.52 and 0.22 ns at tt, ss_cold and ff_hot, and are 0.29, 0.49 and 0.20 ns with the taller rows.

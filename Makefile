@@ -9,7 +9,7 @@ AT := $(if $(FSAMPLE),--at fsample=$(FSAMPLE))
 CROSSINGS := signoff/crossings/crossings.toml
 CROSSING_BENCHES := msb offset cmpdelay bitcycle sampler
 
-.PHONY: ramp meta powerup trim test tcltest layout signoff pending crossings clean
+.PHONY: ramp meta powerup trim model mc test tcltest layout signoff pending crossings clean
 
 ramp: layout
 	signoff sim $(CONFIG) ramp --corner $(CORNER) $(AT)
@@ -22,6 +22,16 @@ powerup: layout
 
 trim: layout
 	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+model: layout
+	signoff sim $(CONFIG) model --corner $(CORNER) $(AT)
+
+# outside CI: the model at its worst corner over 200 fixed-seed samples
+MC_CORNER ?= ss_cold
+MC_SAMPLES ?= 200
+mc: layout
+	signoff sim $(CONFIG) model --corner $(MC_CORNER) --samples $(MC_SAMPLES) -j 8 --out build/mc
+	tclsh model/mc.tcl build/mc $(MC_SAMPLES)
 
 test: tcltest layout signoff pending
 

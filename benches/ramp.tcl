@@ -1,9 +1,9 @@
 # Full-scale 16-level ramp with the first level repeated
 
-source [file join [file dirname [info script]] macro.tcl]
+source [file join [file dirname [info script]] .. model parameters.tcl]
 
 macro::bench ramp {
-    set settings [macro::settings]
+    set settings [parameters::settings]
     set vdd [dict get $settings vdd]
     set vref [dict get $settings vref]
 
@@ -27,6 +27,8 @@ macro::bench ramp {
     macro::figure eoc_slack_ns [format %.4f [expr {1e9 * [measure::least $conversions slack]}]]
     macro::setup_figure $conversions
     macro::figure power_mw [format %.5f [measure::power_mw $record $vdd $vref $first $last]]
+    macro::figure power_vdd_mw [format %.5f [measure::power_mw $record $vdd 0 $first $last]]
+    macro::figure power_vref_mw [format %.5f [measure::power_mw $record 0 $vref $first $last]]
     macro::figure idle_ua [format %.3f [measure::idle_ua $record $conversions]]
 
     set codes [measure::codes $conversions]
@@ -57,4 +59,17 @@ macro::bench ramp {
         exit 1
     }
     macro::figure fit_error_lsb [format %.4f [dict get $fit error]]
+
+    # behavioural model on the same levels, from blocks simulated here
+    set blocks [parameters::simulate $settings]
+    umbra::seed 1
+    set model [umbra::codes [dict get $blocks params] $levels]
+    set error 0
+    set n 0
+    foreach code $codes expected $model {
+        macro::figure model_code[format %02d [incr n]] $expected
+        set error [expr {max($error, abs($code - $expected))}]
+    }
+    macro::figure model_error_lsb $error
+    macro::figure model_cpu_s [format %.1f [dict get $blocks cpu]]
 }

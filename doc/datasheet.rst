@@ -3,7 +3,28 @@ UMBRA datasheet
 
 UMBRA is an 8-bit asynchronous successive-approximation ADC macro for IHP SG13G2, built from sg13_lv devices only. It converts a differential input at up to 25 MS/s from a single clock, and delivers each code on d7..d0 with a rising eoc within the sample period that took it.
 
-The input is tracked while clk is high and sampled on the falling edge. A bootstrapped NMOS switch on each side samples onto the top plates of a binary cap_cmim array, and the eight decisions follow without a clock. The comparator's decision is stored directly into the one enable-gated decision latch that is enabled, whose drivers switch one bottom plate of the higher side from vref to ground (monotonic switching). The comparator is then held in reset for a trimmed delay while the array settles, and released again. The conversion technique follows the asynchronous SAR logic in "Design of a high-speed asynchronous digital logic for 11-bit 375-Msps SAR A-to-D converter" (I. Pedrero de la Puente, Politecnico di Milano), Chapter 3, carried to 1.2 V devices.
+The input is tracked while clk is high and sampled on the falling edge. A bootstrapped NMOS switch on each side samples onto the top plates of a binary cap_cmim array, and the eight decisions follow without a clock. The comparator's decision is stored directly into the one enable-gated decision latch that is enabled, whose drivers switch one bottom plate of the higher side from vref to ground (monotonic switching). The comparator is then held in reset for a trimmed delay while the array settles, and released again. When the eighth latch has resolved, the output flip-flops take the code and eoc rises.
+
+Where the figures come from
+---------------------------
+
+Unless a figure names another run, it comes from the sign-off run of commit f2a60b6 on 2026-12-23, which ran `.ci/run` in a clean clone (the run in the README). No cell or testbench has changed since. The scripts in doc/plots that compute or draw its figures take the run folder (build/signoff/umbra/spec of that clone) as their argument. Each figure names its view:
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - What was simulated
+   * - core extracted
+     - the whole macro or the bitcycle and trim testbenches, with umbra_bit_slice and umbra_reset_loop from their extracted layouts (capacitance only) and every other cell from its schematic
+   * - schematic
+     - one block from its schematic, with junction areas and estimated wire loads
+   * - extracted cell
+     - one drawn cell alone, from its extracted layout
+   * - model
+     - the Tcl behavioural model, with its parameters from block testbenches at the same corner
+
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives) and ff_hot (1.32 V, 125 C, bcs passives). Transients use ngspice with reltol 1e-3, and mismatch rows use fixed seeds.
 
 Pins
 ----
@@ -25,46 +46,131 @@ Pins
      - differential input, common mode 0.5 V
    * - clk
      - input
-     - sample clock, high for track (25% of the period), sampled on the falling edge
+     - sample clock, high to track, sampled on the falling edge
    * - trim0..trim4
      - input
-     - one-hot reset-delay trim, trim2 for normal use; a word with no bit set acts as trim2
+     - one-hot reset-delay trim, static, trim2 for normal use
    * - d7..d0
      - output
      - offset binary code, d7 the MSB, 255 for the most positive input
    * - eoc
      - output
-     - rises when d7..d0 hold the new code, falls at the next track
+     - rises when d7..d0 hold the new code, falls early in the next track
+
+Every testbench drives the pins through the source impedances below and loads the outputs with 20 fF each. No testbench has a decoupling capacitor on vdd or vref: the only supply network is the series resistance of each source, so every figure here includes the drop across it. The reference current peaks at 4.4 mA in the tt ramp as the MSB step switches, which is 44 mV across the 10 Ohm source, and the DAC's settling in the reset window was measured with that source (bitcycle testbench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Source or load in the testbenches
+     - tt
+     - ss_cold
+     - ff_hot
+   * - vdd
+     - 0.5 Ohm source
+     - see Power
+     -
+     -
+   * - vref
+     - 10 Ohm source; mean current over the ramp's conversions (uA)
+     - 74.8
+     - 87.0
+     - 67.3
+   * - vinp, vinn
+     - 50 Ohm each side; sampling capacitance of each side in track (pF)
+     - 3.17
+     - 3.47
+     - 2.86
+   * - clk
+     - 50 Ohm source, 100 ps edges
+     - not measured
+     -
+     -
+   * - trim0..trim4
+     - 1 kOhm to vdd or to ground
+     - static
+     -
+     -
+   * - d7..d0, eoc
+     - 20 fF each
+     -
+     -
+     -
+
+The reference current is the mean from the first clk fall to the last window's end of the 25 MS/s ramp (power.tcl, core extracted). The sampling capacitance is 127 units plus the top-plate parasitic from the dac testbench (schematic): a unit is 24.6, 27.0 and 22.2 fF, and the parasitic, with the off sampler and the comparator attached, is 37.8, 38.5 and 37.5 fF at tt, ss_cold and ff_hot. The comparator's own input, part of that parasitic, is 17.7 to 19.4 fF in reset and 34.2 to 38.9 fF while it compares (cmpdelay testbench, schematic). The on-state switch's own capacitance is not in these figures. No testbench measures the input capacitance in hold or at clk.
 
 Timing
 ------
 
-A conversion starts at the falling edge of clk and must end before the next rising edge, because that edge resets every latch. The code is taken by the output flip-flops two gate delays after the eighth latch has resolved, and eoc rises after six more slow stages, so d7..d0 have settled at the pins before eoc rises. The code is held until the next eoc, so the previous code stays on the pins during track, and eoc falls a few gate delays after clk rises. The figures below are from the ramp bench at 25 MS/s (clk 25% high, 20 fF on every output), in the sign-off run named in the README, with bit_slice and reset_loop extracted.
+A conversion starts at the falling edge of clk and must end before the next rising edge, because that edge resets every latch. The code is taken by the output flip-flops two gate delays after the eighth latch has resolved, and eoc rises after six more slow stages, so d7..d0 have settled at the pins before eoc rises. The code is then held until the pins move late in the next conversion, so the previous code stays on the pins through the whole track. eoc falls 1.8 to 4.3 ns after clk rises, once the latches have been reset.
 
-.. list-table::
+.. figure:: plots/timing_tt.png
+
+   clk, eoc, d7 and d0 over conversions 8 and 9 of the 25 MS/s ramp at tt (codes 119 and 136), drawn by plots.tcl from the ramp record of the sign-off run (core extracted).
+
+The clk limits hold with the default trim (trim2).
+
+.. list-table:: clk limits (ns)
+   :header-rows: 1
+
+   * - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - clk high, least
+     - 6.25
+     - 6.25
+     - 6.25
+   * - clk low, least
+     - 15.1
+     - 25.5
+     - 11.1
+
+The least high time is the 6.25 ns track of the sampler testbench, whose held near-Nyquist sine is within 0.014 LSB of its fit (schematic, every corner). The whole macro ran with 6.25 ns high only in the 40 MS/s ramp at tt, and with 10 ns or more elsewhere. The least low time is the longest clk fall to eoc at the corner, which the meta testbench gives for an input 50 uV from a threshold, plus the least data setup to eoc as a margin, rounded up. The clock was always 25% high in the testbenches, and no other duty cycle was run.
+
+.. list-table:: output timing (ns)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
-   * - clk fall to eoc rise, longest conversion (ns)
-     - 14.6
-     - 23.7
-     - 10.7
-   * - eoc rise to the next clk rise, least (ns)
-     - 15.4
+   * - clk fall to eoc rise, longest over the ramp
+     - 14.65
+     - 23.67
+     - 10.72
+   * - clk fall to eoc rise, input 50 uV from a threshold
+     - 14.89
+     - 25.29
+     - 10.79
+   * - clk fall to eoc rise, longest over every trim word
+     - 16.15
+     - 26.29
+     - 11.72
+   * - eoc rise to the next clk rise, least over the ramp
+     - 15.35
      - 6.33
-     - 19.3
-   * - last data pin crossing to eoc rise, least (ns)
+     - 19.28
+   * - data setup to eoc rise, least over the ramp
      - 0.194
      - 0.165
      - 0.211
+   * - clk rise to eoc fall
+     - 2.47 to 2.54
+     - 4.10 to 4.28
+     - 1.76 to 1.80
+   * - clk fall to the first data pin move, least (hold of the previous code)
+     - 13.99
+     - 22.55
+     - 10.18
+
+The ramp rows come from `tclsh doc/plots/timing.tcl RUN_DIR` on the 25 MS/s ramp records (core extracted), which also found no data pin moving during any track. The second row is 30 ns less the meta testbench's eoc slack, and the third is the trim testbench's eoc figure with 1 LSB at the comparator (both core extracted). At 40 MS/s and tt, eoc rose 14.65 ns after clk fell and 4.10 ns before clk rose, with 0.196 ns of setup.
 
 Trim
 ----
 
-The trim pins select the tap of the reset temporizer, which holds the comparator in reset while the DAC settles. The table gives the shortest reset window and the longest bit cycle with 1 LSB at the comparator for each trim word (trim bench at each corner in the sign-off run named in the README, bit_slice and reset_loop extracted). Each step adds 0.06 to 0.18 ns to the window. A word with no bit set acts as trim2, and a word with two bits set acts as roughly the shorter of its taps. The MSB step settles to 0.5 LSB in 0.52, 0.78 and 0.35 ns at tt, ss_cold and ff_hot (bitcycle bench at -40 C, same run), so every word leaves the DAC its settling time, and every word keeps the bit cycle within 3.4 ns.
+The trim pins select the tap of the reset temporizer, which holds the comparator in reset while the DAC settles. The table gives the shortest reset window and the longest bit cycle with 1 LSB at the comparator for each trim word (trim testbench, core extracted). Each step adds 0.06 to 0.18 ns to the window. The MSB step settles to 0.5 LSB in 0.52, 0.78 and 0.35 ns at tt, ss_cold and ff_hot (bitcycle testbench at -40 C, core extracted), so every word leaves the DAC its settling time, and every word keeps the bit cycle within 3.4 ns.
 
 .. list-table:: reset window / bit cycle (ns)
    :header-rows: 1
@@ -102,15 +208,332 @@ The trim pins select the tap of the reset temporizer, which holds the comparator
      - 1.07 / 2.84
      - 0.47 / 1.22
 
+A word with no bit set turns on the default tap, so it acts as trim2 (within 1 ps in every figure above). With two bits set, both taps drive the tap node, and trim0 with trim4 gives a window 0.03 to 0.07 ns longer than trim0 alone. That is the only word with more than one bit set that was run. Every word run ended its conversion within the 30 ns window (trim_eoc row).
+
+Power
+-----
+
+Power is the mean of each source's current times its voltage from the first clk fall of the ramp to the end of its last window, which is the method of the ramp testbench's power figure. `tclsh doc/plots/power.tcl RUN_DIR` splits it into vdd and vref for every ramp folder of a run, and its totals agree with the testbench's power_mw. Every row is core extracted.
+
+.. list-table:: power at 25 MS/s
+   :header-rows: 1
+
+   * - Corner
+     - vdd (mW)
+     - vref (mW)
+     - total (mW)
+     - energy per conversion (pJ)
+   * - tt
+     - 0.471
+     - 0.067
+     - 0.538
+     - 21.5
+   * - ss_cold
+     - 0.364
+     - 0.078
+     - 0.442
+     - 17.7
+   * - ff_hot
+     - 0.627
+     - 0.061
+     - 0.688
+     - 27.5
+
+The specification's power limit of 0.6 mW holds at 1.2 V and 27 C, which is tt. At ff_hot the macro draws 0.688 mW. The vdd figure includes the current between eoc and the next rising clk edge, which is 33.7, 26.7 and 46.6 uA at tt, ss_cold and ff_hot (idle_ua of the ramp).
+
+.. list-table:: power against sample rate at tt
+   :header-rows: 1
+
+   * - Sample rate
+     - vdd (mW)
+     - vref (mW)
+     - total (mW)
+     - vref current (uA)
+     - energy per conversion (pJ)
+   * - 10 MS/s
+     - 0.211
+     - 0.027
+     - 0.238
+     - 29.9
+     - 23.8
+   * - 25 MS/s
+     - 0.471
+     - 0.067
+     - 0.538
+     - 74.8
+     - 21.5
+   * - 40 MS/s
+     - 0.732
+     - 0.108
+     - 0.839
+     - 119.6
+     - 21.0
+
+The 25 and 40 MS/s rows come from the sign-off run. The 10 MS/s row comes from one ramp run of our own on 2026-12-23 at commit 7a6908a, whose cells and testbenches are those of the sign-off run (`signoff sim signoff/umbra.toml ramp --corner tt --at fsample=10e6`, core extracted). Its codes were exact, eoc came 60.35 ns before clk rose, and the run took 923 s of ngspice CPU time. The clock stays 25% high at every rate, and the energy per conversion rises at 10 MS/s because the current between conversions flows for longer.
+
+The Walden figure of merit, P / (2^ENOB x fs) with the 0.538 mW at 25 MS/s and tt and the ENOB of the model's near-Nyquist SNDR at tt, is @FOM@ fJ per conversion step.
+
+Input range and overrange
+-------------------------
+
+The converter's full scale is +/-vref differential about a 0.5 V common mode, so each input moves between 0.05 and 0.95 V. Switching every bottom plate moves a top plate by vref times 127 units over the plate's whole capacitance (127 units plus the parasitic), which is 0.889, 0.890 and 0.888 V at tt, ss_cold and ff_hot (range_v of the dac testbench, schematic), slightly less than vref.
+
+An input beyond the top of the range finds the positive side higher at every decision, because the DAC can lower it by at most its full range, so the code is 255. An input below the bottom of the range gives 0 in the same way. By design the code clips there rather than wrapping. The ramp's end levels, the mid-codes of 0 and 255 at -0.8965 V and +0.8965 V, returned 0 and 255 at every corner. At ff_hot the upper half of the ramp reads one code high (code error plot below), and code 255, which cannot, lies 0.97 LSB below the best-fit line, which is that corner's fit error. No input beyond +/-0.9 V was simulated, so the device voltages of the sampler for such an input are not known.
+
 Power-up
 --------
 
-The bootstrap capacitors charge only while clk is low. With vdd and vref rising in 1 ns and clk high straight away, the first conversion after power-up returned 181 at tt and no valid code at ss_cold (its conversion did not end in its window) for an input of code 200, and was right at ff_hot. The second and later conversions were right at every corner (power-up bench, same run). The first conversion after power-up must be discarded.
+The bootstrap capacitors charge only while clk is low. With vdd and vref rising in 1 ns and clk high straight away, the first conversion after power-up returned 181 at tt and no valid code at ss_cold (its conversion did not end in its window) for an input of code 200, and 201 at ff_hot. The second and later conversions returned 200 at tt and ss_cold and 201 at ff_hot (power-up testbench, core extracted). The first conversion after power-up must be discarded.
+
+Results
+-------
+
+The table holds every row of the sign-off configuration at every corner, with the margin to its limit in parentheses. A negative margin is a miss, and an empty cell is a corner at which the row is not set. Rows marked (stretch) gate nothing, and rows marked (own) are the project's own, which guard the design review's findings. A row with two figures in a cell gives them at -40 C / 125 C, or at cm 0.5 V / 0.057 V for the offset, and its margin is that of the worse one. The model rows are filled in from the model's run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 14 14 14 16
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - View
+   * - ramp_typical: ramp fit error (LSB)
+     - at most 1
+     - 0 (1.00)
+     -
+     -
+     - core extracted
+   * - ramp_eoc: ramp eoc slack (ns)
+     - at least 0
+     - 15.35 (15.35)
+     - 6.33 (6.33)
+     - 19.28 (19.28)
+     - core extracted
+   * - ramp_linearity: ramp fit error (LSB)
+     - at most 1
+     - 0 (1.00)
+     - 0 (1.00)
+     - 0.97 (0.03)
+     - core extracted
+   * - meta_eoc: eoc slack 50 uV from a threshold (ns)
+     - at least 0
+     - 15.11 (15.11)
+     - 4.71 (4.71)
+     - 19.21 (19.21)
+     - core extracted
+   * - bit_cycle: release to release at 1 LSB (ns)
+     - at most 3.4
+     - 1.77 / 1.89 (1.51)
+     - 2.99 / 2.96 (0.41)
+     - 1.19 / 1.33 (2.08)
+     - core extracted, comparator schematic
+   * - mc_resolve: bits resolved, 20 samples at each temperature
+     - at least 8
+     -
+     - 8 in every sample (0)
+     -
+     - core extracted
+   * - offset: comparator offset sigma, 30 samples (mV)
+     - at most 5
+     - 3.07 / 4.96 (0.04)
+     - 2.31 / 4.19 (0.81)
+     - 4.24 / 6.82 (-1.82, missed)
+     - schematic
+   * - power: vdd and vref at 25 MS/s (mW)
+     - at most 0.6
+     - 0.538 (0.062)
+     -
+     -
+     - core extracted
+   * - sndr: near-Nyquist SNDR (dB)
+     - at least 46
+     - @MODEL_SNDR_TT@
+     - @MODEL_SNDR_SS@
+     - @MODEL_SNDR_FF@
+     - model
+   * - model_agreement: model against transistor ramp codes (LSB)
+     - at most 1
+     - @MODEL_AGREE_TT@
+     - @MODEL_AGREE_SS@
+     - @MODEL_AGREE_FF@
+     - model against core extracted
+   * - speed_40: 40 MS/s ramp eoc slack (ns) (stretch)
+     - at least 0
+     - 4.10 (4.10)
+     -
+     -
+     - core extracted
+   * - speed_40_linearity: 40 MS/s ramp fit error (LSB) (stretch)
+     - at most 1
+     - 0 (1.00)
+     -
+     -
+     - core extracted
+   * - dnl: largest DNL over 256 codes (LSB) (stretch)
+     - at most 0.5
+     - @MODEL_DNL_TT@
+     - @MODEL_DNL_SS@
+     - @MODEL_DNL_FF@
+     - model
+   * - msb_settled: codes 64 and 191 exact (LSB) (own)
+     - at most 0
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
+     - core extracted
+   * - eoc_setup: data setup to eoc (ns) (own)
+     - at least 0.1
+     - 0.194 (0.094)
+     - 0.165 (0.065)
+     - 0.211 (0.111)
+     - core extracted
+   * - trim_step: reset window growth per trim step (ns) (own)
+     - at least 0.03
+     - 0.089 (0.059)
+     - 0.140 (0.110)
+     - 0.062 (0.032)
+     - core extracted, comparator schematic
+   * - trim_eoc: clk fall to eoc over every trim word (ns) (own)
+     - at most 30
+     - 16.15 (13.85)
+     - 26.29 (3.71)
+     - 11.72 (18.28)
+     - core extracted, comparator schematic
+   * - powerup_valid: first valid conversion (own)
+     - at most 2
+     - 2 (0)
+     - 2 (0)
+     - 1 (1)
+     - core extracted
+   * - comparator_delay: release to decision at 1 LSB (ns) (own)
+     - at most 0.75
+     - 0.293 (0.457)
+     - 0.668 (0.082)
+     - 0.247 (0.503)
+     - schematic
+   * - comparator_voltage: largest device voltage (V) (own)
+     - at most 1.32
+     - 1.300 (0.020)
+     - 1.285 (0.035)
+     - 1.398 (-0.078, missed)
+     - schematic
+   * - reset_window: shortest reset less MSB settling (ns) (own)
+     - at least 0
+     - 0.27 / 0.29 (0.27)
+     - 0.53 / 0.51 (0.51)
+     - 0.18 / 0.21 (0.18)
+     - core extracted, comparator schematic
+   * - sampler_vgs: largest sampler Vgs (V) (own)
+     - at most 1.32
+     - 1.254 (0.066)
+     - 1.167 (0.153)
+     - 1.383 (-0.063, missed)
+     - schematic
+   * - sampler_vgd: largest sampler Vgd (V) (own)
+     - at most 1.32
+     - 1.304 (0.016)
+     - 1.262 (0.058)
+     - 1.392 (-0.072, missed)
+     - schematic
+   * - sampler_vds: largest sampler Vds (V) (own)
+     - at most 1.32
+     - 1.268 (0.052)
+     - 1.240 (0.080)
+     - 1.394 (-0.074, missed)
+     - schematic
+   * - sampler_tracking: near-Nyquist track error (LSB) (own)
+     - at most 0.25
+     - 0.014 (0.236)
+     - 0.011 (0.239)
+     - 0.008 (0.242)
+     - schematic
+   * - sampler_feedthrough: hold feedthrough (LSB) (own)
+     - at most 0.1
+     - 0.0005 (0.0995)
+     - 0.0002 (0.0998)
+     - 0.044 (0.056)
+     - schematic
+   * - top_parasitic: top-plate parasitic (units) (own)
+     - at most 2
+     - 1.53 (0.47)
+     - 1.43 (0.57)
+     - 1.68 (0.32)
+     - schematic
+
+The drawn cells have sign-off configurations of their own, each with zero DRC errors, an LVS match and one row on the extracted cell, in the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Row
+     - Limit (ns)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - umbra_bit_slice
+     - decision latch resolve
+     - at most 1.0
+     - 0.294 (0.706)
+     - 0.489 (0.511)
+     - 0.203 (0.797)
+   * - umbra_reset_loop
+     - temporizer at trim2
+     - at most 1.2
+     - 0.563 (0.637)
+     - 0.936 (0.264)
+     - 0.400 (0.800)
+   * - umbra_comparator
+     - release to decision
+     - at most 0.75
+     - 0.521 (0.229)
+     - 1.407 (-0.657, missed)
+     - 0.420 (0.330)
+
+Two more figures of the model, from the same runs as its rows, are judged by no row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ENOB of the near-Nyquist SNDR (bits)
+     - @MODEL_ENOB_TT@
+     - @MODEL_ENOB_SS@
+     - @MODEL_ENOB_FF@
+   * - largest INL (LSB)
+     - @MODEL_INL_TT@
+     - @MODEL_INL_SS@
+     - @MODEL_INL_FF@
+
+The misses, each listed in signoff/pending:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Row
+     - Reason
+   * - offset
+     - At cm 0.057 V the preamp's gain is low when the latch acts, so the latch inputs' own mismatch sets what is left. Four designs of the preamp tail were tried and recorded in Design failures, Comparator.
+   * - comparator_voltage
+     - The release node and the latch's inner nodes overshoot vdd through gate-drain capacitance, and at a 1.32 V supply the enable edges' own overshoot leaves no room. Four attempts are recorded in Design failures, Comparator.
+   * - sampler_vgs, sampler_vgd, sampler_vds
+     - The clock buffers' track and trackb edges overshoot the 1.32 V rail, and the hold node is kicked past it, so no sampler design meets the row at a 1.32 V supply until those edges stop overshooting. Three attempts are recorded in Design failures, Sampler.
+   * - umbra_comparator release
+     - Once drawn, the preamp outputs carry 14 to 15 fF of wiring, which the preamp was not sized for. Four layouts and one preamp resize are recorded in Design failures, Layout. The macro therefore simulates the comparator's schematic.
+
+signoff/pending also holds the time of the sign-off run and the crossings. The whole `.ci/run` took 34.6 minutes on 8 cores, against the half hour CI is given, and the crossings of the specification's ranges (Crossings document) missed the offset at cm 0.057 V at every crossing, the sampler voltages at ff_cold and sampler_vgd at tt_wcs.
 
 Drawn core
 ----------
 
-The comparator, the reset loop and one bit slice are drawn with Magic Tcl scripts from the kit's device generators, as umbra_comparator (648 um2), umbra_reset_loop (1318 um2) and umbra_bit_slice (1113 um2). The rows of the reset loop and the bit slice are 4 um tall, so that no device there needs more than two fingers. Each has zero DRC errors and an LVS match in its own sign-off configuration. The macro simulates the reset loop and all eight slices from their extracted layouts. The comparator's preamp outputs carry 14 to 15 fF of wiring once drawn, which its preamp was not sized for, so the extracted comparator takes 1.41 ns from release to decision at ss_cold. Until it is resized the macro simulates the comparator's schematic.
+The comparator, the reset loop and one bit slice are drawn with Magic Tcl scripts from the kit's device generators, as umbra_comparator (648 um2), umbra_reset_loop (1318 um2) and umbra_bit_slice (1113 um2). The rows of the reset loop and the bit slice are 4 um tall, so that no device there needs more than two fingers. Each has zero DRC errors and an LVS match in its own sign-off configuration. The macro simulates the reset loop and all eight slices from their extracted layouts. The comparator's preamp outputs carry 14 to 15 fF of wiring once drawn, which its preamp was not sized for, so the extracted comparator takes 1.41 ns from release to decision at ss_cold. Until it is resized the macro simulates the comparator's schematic, and the bit_cycle row, which the specification sets on the extracted core, is judged with the comparator schematic.
 
 .. figure:: plots/layout_core.png
 
@@ -119,19 +542,35 @@ The comparator, the reset loop and one bit slice are drawn with Magic Tcl script
 Design notes
 ------------
 
-The thesis's comparator noise control and its redundant steps are dropped, because at 8 bits the comparator noise and the DAC settling fit the budget without them. The comparator's preamplifier tail is held one pair Vsg above the input during reset and kicked up by a small capacitor at release, so its pair starts with a similar overdrive at the first decision (common mode 0.5 V) as at the last (0.057 V). The latch's inner resets run from a weak inverter, so they hold its inner nodes until the preamp has passed the latch inputs' threshold, which keeps those nodes within the supply. The reset loop differs from the thesis in one point: node A is pulled low by the enabled slice once its latch has resolved, not by valid directly, so a metastable decision always leaves the DAC its whole settling window. That pull-down is gated by the slice's shift flip-flop output, which falls as soon as the comparator is back in reset, so node A is let go before the shortest temporizer tap and the trim sets the window. Every device was resized for 130 nm and 1.2 V.
+The conversion logic follows I. Pedrero de la Puente, "Design of a high-speed asynchronous digital logic for 11-bit 375-Msps SAR A-to-D converter" (master's thesis, Politecnico di Milano, 2021-22), Chapter 3, carried from the thesis's 28 nm CMOS at 0.9 V (its Section 1.3) to sg13_lv devices at 1.2 V.
 
-Figures
--------
+From its Section 3.1 we take the DAC control loop. The decision latches are StrongArm latches without a tail device, triggered by the inverted comparator outputs, and a low-edge C2MOS shift register clocked by valid moves a 0 down the slices. The enable of each latch is the XNOR of its own and the previous slice's propagation signal, so a latch is enabled only once the comparator is back in reset and stays enabled until its decision is stored. The first slice takes startb in place of a previous propagation signal. We gate the latch inputs with full transmission gates, because a lone PMOS would leave the latch gates a PMOS threshold above ground and let an enabled latch creep before its decision. We also hold each undecided latch in reset until the 0 reaches its slice, which answers the leakage of floating latch outputs that Section 3.1.2 describes, and which matters at ff_hot.
 
-The measured figures of every row, each with the corner and run that made it, are in the table of results in the README, and the crossings of the specification's ranges are in the Crossings document. Figures that miss their limit are listed in signoff/pending.
+From its Section 3.2 we take the comparator reset loop: node A (cmp_en) with a ratioed PMOS pull-up through a NAND, NMOS pull-downs that must win at every corner, and a delay-inverter temporizer whose taps are selected by transmission gates. Our temporizer is preset by cmp_en (its stages alternate NOR2 and NAND2 with cmp_en as the second input), so a rising cmp_en sets the line within a gate delay and only the reset edge ripples down to the tap. Its five taps sit at stages 2, 4, 6, 8 and 10. The loop differs from the thesis in one point: node A is pulled low by the enabled slice once its latch has resolved, not by valid directly, so a metastable decision always leaves the DAC its whole settling window. That pull-down is gated by the slice's shift flip-flop output, which falls as soon as the comparator is back in reset, so node A is let go before the shortest temporizer tap and the trim sets the window.
+
+From its Section 3.3.2 we take the NAND valid in place of an XOR. A metastable decision lets both comparator outputs fall, which still fires valid and moves the loop on, and as the section notes, the code is then off by at most 1 LSB. The metastability detectors that the section weighs are left out. Our latches carry long, narrow keepers that finish a metastable decision after the comparator has reset, and eoc and the node A pull-down wait for the latch to resolve. With the input 50 uV from a threshold, eoc still came 4.71 ns before the window's end at ss_cold (meta_eoc row).
+
+Two features of the thesis are dropped. Its converter resolves 11 bits in 13 steps, whose redundant first steps tolerate decision errors, and its comparator noise control (Section 3.3.1) switches capacitors onto the preamp outputs after a chosen step, fast and noisy for the redundant steps, slow and quiet for the last ones. At 8 bits we use eight binary steps with no redundancy, because the MSB step settles to 0.5 LSB with 0.18 ns or more to spare in the shortest reset window (reset_window row). A single comparator setting is used throughout, because the design's noise budget puts the comparator at 0.8 mV rms or less against 2.03 mV of quantization noise at the input. The sndr row checks that budget at every corner with the model, whose comparator noise comes from a .noise estimate. The next version, at 10 bits, brings redundant steps back.
+
+Every device was resized for 130 nm and 1.2 V. The thesis's steps take about 142 ps at 28 nm (its Section 3.4), and ours take 1.2 to 3.0 ns, so every delay and window was scaled to the DAC's settling and the kit's devices rather than copied. The temporizer stages have minimum channels and wide series devices (4 um PMOS in the NOR stages and 1.6 um NMOS in the NAND stages), because each drawn stage drives 4 to 9 fF of wiring, and take about 60 ps a stage at tt once drawn. The DAC drivers are 24 um wide for the 64-unit step (1.58 pF), which settles it to 0.5 LSB in about 0.5 ns at tt. The comparator's PMOS input pair is 10 um / 0.3 um with its wells on the tail, because a 5 um / 0.4 um pair with its wells on vdd had too little overdrive at ss_cold and 1.08 V and took 1.11 ns from release to decision. Its preamplifier tail is held one pair Vsg above the input during reset and kicked up by a small capacitor at release, so the pair starts with a similar overdrive at the first decision (common mode 0.5 V) as at the last (0.057 V). The latch's inner resets run from a weak inverter, so they hold its inner nodes until the preamp has passed the latch inputs' threshold, which keeps those nodes within the supply. The DAC unit is a 4 um square cap_cmim (24.6 fF at tt), large enough that the top-plate parasitic stays under 2 units.
+
+Plots
+-----
 
 .. figure:: plots/ramp_tt.png
 
-   Codes of the 17-conversion ramp at tt against the ideal mid-code line (ramp bench in the sign-off run named in the README, 2026-12-23).
+   Codes of the 17-conversion ramp at tt against the ideal mid-code line (25 MS/s ramp, core extracted).
+
+.. figure:: plots/ramp_error.png
+
+   Code minus ideal code at each ramp level, at tt, ss_cold and ff_hot (25 MS/s ramps, core extracted). The points of the three corners are drawn 2 codes apart to stay visible.
+
+.. figure:: plots/offset.png
+
+   Comparator input offset of each of the 30 fixed-seed samples at cm 0.5 V and 0.057 V, at each corner, in 2 mV bins (offset testbench, schematic).
 
 .. figure:: plots/cycle_tt.png
 
-   cmp_en and the top plate of the load array over the eight decisions of one conversion with 1 LSB at the comparator (bitcycle bench at tt, -40 C, in the same run). The shortest reset window exceeds the MSB step's settling to 0.5 LSB by 0.27 ns.
+   cmp_en and the top plate of the load array over the eight decisions of one conversion with 1 LSB at the comparator (bitcycle testbench at tt and -40 C, core extracted, comparator schematic). The shortest reset window exceeds the MSB step's settling to 0.5 LSB by 0.27 ns.
 
-Both plots are drawn by `tclsh doc/plots/plots.tcl RAMP_DIR BITCYCLE_DIR` from the records that those runs leave in build/, with gnuplot.
+These plots and the timing diagram are drawn by `tclsh doc/plots/plots.tcl RUN_DIR` with gnuplot, from the records of the sign-off run. The model's spectrum near Nyquist and its DNL and INL against code are drawn by `tclsh doc/plots/model_plots.tcl MODEL_DIR`, from the model_spectrum.txt and model_linearity.txt of one model run, into doc/plots/model_spectrum.png and doc/plots/model_linearity.png.

@@ -16,6 +16,26 @@ The input is tracked while clk is high and sampled on its falling edge. Eight de
  vref -------------------------------------------------------------------------> slice drivers
 ```
 
+## Setting up a machine
+
+`.ci/run` is the whole set-up that CI does. When tclsh is missing or cannot load tcltest, math::statistics and csv, or make or python3 is missing, it installs Debian's tcl, tcllib, make and python3 with apt-get. It then checks that signoff, ngspice, magic, klayout, tclsh, make and python3 are on PATH and that the IHP SG13G2 kit lies under $PDK_ROOT/ihp-sg13g2, stops with a message if not, and runs `make test`. Everything else must already be on the machine, and on this one it comes from these places:
+
+| tool | on this machine |
+|---|---|
+| signoff | /usr/local/bin/signoff, the installed sign-off command (`signoff help`) |
+| ngspice | ngspice-45 in /usr/local/bin, compiled with KLU (`ngspice -v` says so) and with OSDI, which its banner does not list but its `osdi` command loads the kit's models |
+| IHP SG13G2 kit | /opt/pdk/ihp-sg13g2, with PDK_ROOT=/opt/pdk set in the environment, and the PSP, R3 and MOSVAR models compiled for ngspice in libs.tech/ngspice/osdi |
+| Magic | 8.3.629 in /usr/local/bin, run by `make layout` with the kit's libs.tech/magic/ihp-sg13g2.magicrc |
+| KLayout | 0.30.8 in /usr/local/bin, ahead of Debian's klayout package of the same version in /usr/bin; doc/plots/layout_core.py takes the klayout Python module of $PYTHON_EXE (/opt/eda/bin/python3) |
+| tclsh and tcllib | Tcl 8.6.16 and tcllib 2.0 from Debian's tcl and tcllib packages |
+| gnuplot | 6.0 from Debian's gnuplot-nox, needed only to redraw the plots in doc/plots |
+
+The specification names tcllib's math::fourier for the model's FFT. tcllib 2.0 here serves it (math::fourier 1.0.3), so nothing stands in for it.
+
+The OSDI models are not loaded by ngspice itself. Under `signoff`, every run gets a start-up file that signoff writes into build/signoff/umbra/spice/.spiceinit, with an `osdi` line for each file in the kit's libs.tech/ngspice/osdi and SPICE_USERINIT_DIR and PDK set to match, so no set-up is needed for the make targets. To run a deck from build/ by hand, copy the kit's own start-up file, $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit, beside it and set PDK=ihp-sg13g2. That file loads psp103.osdi, psp103_nqs.osdi, r3_cmc.osdi and mosvar.osdi through $PDK_ROOT/$PDK, and this machine sets PDK=sky130A by default, so without the change ngspice finds no sg13_lv model.
+
+On a new machine, `make ramp` is the first check and `make test` the whole one (see Use). At tt, `make ramp` runs the 25 MS/s and the 40 MS/s ramp, which took 788 s and 586 s of ngspice CPU time in the sign-off run named under Results (cpu_s of each ramp), and `make ramp FSAMPLE=25e6` runs the first alone. Each ramp runs on one core, so its wall time is close to its CPU time: a 10 MS/s ramp at tt took 923 s of CPU time and 15.5 minutes on 2026-12-23. `.ci/run`, which ends in `make test`, took 34.6 minutes of wall time on 8 cores in that run, measured in a clean clone.
+
 ## Results
 
 Every figure below comes from `.ci/run` in a clean clone of this repository with an empty HOME, made on 2026-12-23 at commit f2a60b6 (34.6 minutes on 8 cores, 218 CPU minutes of simulation, which misses the half hour CI is given and is listed in signoff/pending). In it `signoff run signoff/umbra.toml` simulated bit_slice and reset_loop from their extracted layouts (capacitance only) and every other cell from its schematic, with junction areas and estimated wire loads, so the view of every whole-macro and core row is "bit_slice and reset_loop extracted". The comparator is drawn too, but the macro still simulates its schematic (see Drawn core in the datasheet). Block rows on the sampler, comparator and DAC alone are schematic. Transients use ngspice with KLU and reltol 1e-3, and mismatch rows use fixed seeds. A limit is the specification's unless the row is marked as our own, and those rows guard the design review's findings.
@@ -51,7 +71,7 @@ The drawn cells pass their own configurations (zero DRC errors, an LVS match, on
 | umbra_reset_loop | 1318 um2 | temporizer at trim2, at most 1.2 ns | 0.56 | 0.94 | 0.40 |
 | umbra_comparator | 648 um2 | release to decision, at most 0.75 ns | 0.52 | 1.41 (missed) | 0.42 |
 
-The ramp's power includes 34 uA of vdd current between eoc and the next rising clk edge at tt. The ramp's fit error at ff_hot comes from code 255, which clips at the top of the range because the DAC's steps are short by (Cp - 1 unit) / 128. The SNDR and model-agreement rows wait for the behavioural model. Each block's shortest bench was also run at the crossings of the specification's ranges, and its results are in the Crossings document. Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their figures and reasons.
+The ramp's power includes 34 uA of vdd current between eoc and the next rising clk edge at tt. At ff_hot the ramp's codes from 137 to 239 read one above their ideal codes, and code 255, which cannot go higher, lies 0.97 LSB below the best-fit line, which is the fit error there. The SNDR and model-agreement rows wait for the behavioural model. Each block's shortest bench was also run at the crossings of the specification's ranges, and its results are in the Crossings document. Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their figures and reasons. The datasheet (doc/datasheet.rst) gives every row at every corner with its margin and view, and the pins, timing and power that an integrator needs.
 
 ## Use
 
@@ -63,7 +83,7 @@ The ramp's power includes 34 uA of vdd current between eoc and the next rising c
     make layout          # the drawn cells into build/layout
     make crossings       # once, outside CI: each block's shortest bench at the crossings, into doc/crossings.rst
 
-`make ramp` without FSAMPLE runs the ramp at every sample rate its rows ask for (25 MS/s for the binding rows and 40 MS/s for the stretch rows at tt). `make test` is what CI runs (.ci/run). It needs the installed `signoff` command, which is the project's sign-off: only a verdict of SIGNOFF PASS is signed off, and SIGNOFF OPEN means the rows in signoff/pending are still open. It also needs ngspice with the IHP SG13G2 kit under PDK_ROOT, Magic and KLayout for the drawn cells, python3, and tclsh 8.6 with tcllib.
+`make ramp` without FSAMPLE runs the ramp at every sample rate its rows ask for (25 MS/s for the binding rows and 40 MS/s for the stretch rows at tt). `make test` is what CI runs (.ci/run). Only a verdict of SIGNOFF PASS from `signoff` is signed off, and SIGNOFF OPEN means the rows in signoff/pending are still open.
 
 ## Layout of the repository
 

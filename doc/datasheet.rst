@@ -57,13 +57,13 @@ Pins
      - output
      - rises when d7..d0 hold the new code, falls early in the next track
 
-Every testbench drives the pins through the source impedances below and loads the outputs with 20 fF each. No testbench has a decoupling capacitor on vdd or vref: the only supply network is the series resistance of each source, so every figure here includes the drop across it. The reference current peaks at 4.4 mA in the tt ramp as the MSB step switches, which is 44 mV across the 10 Ohm source, and the DAC's settling in the reset window was measured with that source (bitcycle testbench).
+The whole-macro testbenches drive the pins through the source impedances below and load the outputs with 20 fF each. No testbench has a decoupling capacitor on vdd or vref: the only supply network is the series resistance of each source, so every whole-macro figure here includes the drop across it. The reference current peaks at 4.4 mA in the tt ramp as the MSB step switches, which is 44 mV across the 10 Ohm source, and the DAC's settling in the reset window was measured with that source (bitcycle testbench).
 
 .. list-table::
    :header-rows: 1
 
    * - Pin
-     - Source or load in the testbenches
+     - Source or load in the whole-macro testbenches
      - tt
      - ss_cold
      - ff_hot

@@ -1,5 +1,6 @@
 UMBRA bit cycle with a fixed input at the comparator
 
+.csparam cycle_runs=2
 .param fsample=25e6
 .param lsb={2*vref/256}
 .param nlsb=1
@@ -32,16 +33,20 @@ vtrim4 trim4 0 0
 .include benches/core.inc
 
 .control
-save v(clk) v(cmp_en) v(eoc) v(topl) v(botp2)
+save v(clk) v(cmp_en) v(eoc) v(topl) v(botp2) v(cmpp) v(cmpn)
 set wr_singlescale
 set wr_vecnames
 tran 5p 50n 0 20p uic
 rusage time
-wrdata bitcycle_1.txt v(clk) v(cmp_en) v(eoc) v(topl) v(botp2)
-alterparam nlsb = 64
-reset
-tran 5p 50n 0 20p uic
-rusage time
-wrdata bitcycle_64.txt v(clk) v(cmp_en) v(eoc) v(topl) v(botp2)
+wrdata bitcycle_1.txt v(clk) v(cmp_en) v(eoc) v(topl) v(botp2) v(cmpp) v(cmpn)
+
+* A copy of this deck with a later .csparam cycle_runs=1 stops after 1 LSB.
+if cycle_runs > 1
+  alterparam nlsb = 64
+  reset
+  tran 5p 50n 0 20p uic
+  rusage time
+  wrdata bitcycle_64.txt v(clk) v(cmp_en) v(eoc) v(topl) v(botp2)
+end
 .endc
 .end

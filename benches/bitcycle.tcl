@@ -25,6 +25,11 @@ try {
         if {$count == 1} {
             set cycle [dict get $summary cycle]
             lassign [measure::releases $record $half 8] rises falls
+
+            # On the tt records at -40, 27 and 125 C the growth of |cmpp - cmpn|
+            # is exponential within 5% from 0.1 V to 0.4 V. It is slower above
+            # 0.4 V, and at -40 and 27 C faster below 0.1 V.
+            set tau [measure::regeneration_tau $record v(cmpp) v(cmpn) $rises 0.1 0.4]
         }
 
         # MSB step: from the first reset to the point where topl stays within
@@ -62,4 +67,5 @@ puts [format "cycle_ns = %.4f" [expr {1e9 * $cycle}]]
 puts [format "reset_low_ns = %.4f" [expr {1e9 * $shortest}]]
 puts [format "msb_settle_ns = %.4f" [expr {1e9 * $settle}]]
 puts [format "settle_margin_ns = %.4f" [expr {1e9 * ($shortest - $settle)}]]
+puts [format "tau_ps = %.2f" [expr {1e12 * $tau}]]
 puts [format "cpu_s = %.1f" $cpu]

@@ -572,3 +572,94 @@ proc measure::settled {record name t0 t1 tolerance} {
     }
     return $last
 }
+
+# Latch regeneration
+
+# Time at which a rising |p - n| passes level between samples i-1 and i,
+# interpolated in ln|p - n|, which is exact on an exponential. A zero
+# sample falls back to a straight line.
+proc measure::log_crossing {time split i level} {
+    set t0 [lindex $time $i-1]
+    set t1 [lindex $time $i]
+    set v0 [lindex $split $i-1]
+    set v1 [lindex $split $i]
+    if {$t1 == $t0} {
+        return $t1
+    }
+    if {$v0 > 0} {
+        return [expr {$t0 + (log($level) - log($v0)) * ($t1 - $t0) / (log($v1) - log($v0))}]
+    }
+    return [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+}
+
+# Regeneration time constant of a latch with outputs p and n, released at the
+# times in rises: for each release, the time |p - n| takes to grow from
+# level_low to level_high, divided by ln(level_high / level_low), and the
+# median over the releases. A growth ends at the first sample at or above
+# level_high before the next release, and starts at the last rise through
+# level_low before that, so a kick at the release that passes level_low and
+# dies away is skipped. Fewer than three releases fail, and so does a release
+# whose differential never reaches level_high or starts above level_low.
+proc measure::regeneration_tau {record p n rises level_low level_high} {
+    foreach value [list $level_low $level_high {*}$rises] {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    if {!($level_low > 0 && $level_high > $level_low)} {
+        error "levels must rise from above zero, got $level_low to $level_high"
+    }
+    if {[llength $rises] < 3} {
+        error "a median needs at least three decisions, got [llength $rises]"
+    }
+    set time [times $record]
+    set split {}
+    foreach a [column $record $p] b [column $record $n] {
+        lappend split [expr {abs($a - $b)}]
+    }
+    set count [llength $time]
+
+    set result {}
+    set first 1
+    foreach rise $rises next [lrange $rises 1 end] {
+        if {$next ne "" && $next <= $rise} {
+            error "releases must be in time order, $next follows $rise"
+        }
+        set end [expr {$next eq "" ? [lindex $time end] : $next}]
+        while {$first < $count && [lindex $time $first] <= $rise} {
+            incr first
+        }
+
+        set high ""
+        for {set i $first} {$i < $count && [lindex $time $i] <= $end} {incr i} {
+            if {[lindex $split $i] >= $level_high} {
+                set high $i
+                break
+            }
+        }
+        if {$high eq ""} {
+            error "|$p - $n| never reaches $level_high after the release at $rise"
+        }
+        set low ""
+        for {set i $high} {$i >= $first} {incr i -1} {
+            if {[lindex $split $i-1] < $level_low} {
+                set low $i
+                break
+            }
+        }
+        if {$low eq ""} {
+            error "|$p - $n| is already above $level_low at the release at $rise"
+        }
+
+        set t_low [log_crossing $time $split $low $level_low]
+        set t_high [log_crossing $time $split $high $level_high]
+        lappend result [expr {($t_high - $t_low) / log(double($level_high) / $level_low)}]
+    }
+
+    set sorted [lsort -real $result]
+    set middle [expr {[llength $sorted] / 2}]
+    if {[llength $sorted] % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}

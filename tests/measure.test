@@ -497,4 +497,60 @@ test settled-7 {a missing column fails} -body {
     measure::settled [approach 1] w 0 10e-9 0.01
 } -returnCodes error -match glob -result {*w*}
 
+# Latch regeneration
+
+set regeneration_rises {1e-9 3e-9 5e-9 7e-9 9e-9}
+
+test regeneration-1 {median tau over five releases, past the kick at each release} -body {
+    # taus 70, 40, 90, 50 and 44 ps
+    measure::regeneration_tau [case regeneration.rec] v(cmpp) v(cmpn) $regeneration_rises 0.1 0.4
+} -match near -result 50e-12
+
+test regeneration-2 {each release keeps its own tau} -body {
+    # taus 70, 40 and 90 ps
+    measure::regeneration_tau [case regeneration.rec] v(cmpp) v(cmpn) {1e-9 3e-9 5e-9} 0.02 0.8
+} -match near -result 70e-12
+
+test regeneration-3 {even count takes the mean of the middle two} -body {
+    # taus 70, 40, 90 and 50 ps
+    measure::regeneration_tau [case regeneration.rec] v(cmpp) v(cmpn) {1e-9 3e-9 5e-9 7e-9} 0.1 0.4
+} -match near -result 60e-12
+
+test regeneration-4 {a missing column fails} -body {
+    set record [dict remove [case regeneration.rec] v(cmpn)]
+    measure::regeneration_tau $record v(cmpp) v(cmpn) $regeneration_rises 0.1 0.4
+} -returnCodes error -match glob -result {*no column v(cmpn)*}
+
+test regeneration-5 {a nan in the record fails} -body {
+    case regeneration_nan.rec
+} -returnCodes error -match glob -result {*bad value 'nan'*}
+
+test regeneration-6 {two decisions are too few} -body {
+    measure::regeneration_tau [case regeneration.rec] v(cmpp) v(cmpn) {1e-9 3e-9} 0.1 0.4
+} -returnCodes error -result {a median needs at least three decisions, got 2}
+
+test regeneration-7 {a latch that never decides fails} -body {
+    measure::regeneration_tau [case regeneration_stuck.rec] v(cmpp) v(cmpn) $regeneration_rises 0.1 0.4
+} -returnCodes error -result {|v(cmpp) - v(cmpn)| never reaches 0.4 after the release at 7e-9}
+
+test regeneration-8 {a record cut before the last decision fails} -body {
+    # rows every 10 ps, kept up to 9.2 ns
+    set record {}
+    dict for {name values} [case regeneration.rec] {
+        dict set record $name [lrange $values 0 920]
+    }
+    measure::regeneration_tau $record v(cmpp) v(cmpn) $regeneration_rises 0.1 0.4
+} -returnCodes error -result {|v(cmpp) - v(cmpn)| never reaches 0.4 after the release at 9e-9}
+
+test regeneration-9 {a split already above the low level at release fails} -body {
+    measure::regeneration_tau [case regeneration.rec] v(cmpp) v(cmpn) {1.1e-9 3.1e-9 5.1e-9} 1e-3 0.4
+} -returnCodes error -result {|v(cmpp) - v(cmpn)| is already above 1e-3 at the release at 1.1e-9}
+
+test regeneration-10 {garbled levels fail} -body {
+    set record [case regeneration.rec]
+    list [catch {measure::regeneration_tau $record v(cmpp) v(cmpn) $regeneration_rises 0.1 x} a] $a \
+        [catch {measure::regeneration_tau $record v(cmpp) v(cmpn) $regeneration_rises 0.4 0.1} b] $b \
+        [catch {measure::regeneration_tau $record v(cmpp) v(cmpn) {1e-9 {} 5e-9} 0.1 0.4} c] $c
+} -result {1 {'x' is not a number} 1 {levels must rise from above zero, got 0.4 to 0.1} 1 {'' is not a number}}
+
 cleanupTests

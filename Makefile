@@ -27,10 +27,11 @@ model: layout
 	signoff sim $(CONFIG) model --corner $(CORNER) $(AT)
 
 # outside CI: the model at its worst corner over 200 fixed-seed samples
-MC_CORNER ?= ss_cold
+MC_CORNER ?= ff_hot
 MC_SAMPLES ?= 200
+MC_JOBS ?= 8
 mc: layout
-	signoff sim $(CONFIG) model --corner $(MC_CORNER) --samples $(MC_SAMPLES) -j 8 --out build/mc
+	signoff sim $(CONFIG) model --corner $(MC_CORNER) --samples $(MC_SAMPLES) -j $(MC_JOBS) --out build/mc
 	tclsh model/mc.tcl build/mc $(MC_SAMPLES)
 
 test: tcltest layout signoff pending

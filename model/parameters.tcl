@@ -80,7 +80,7 @@ proc parameters::timing {record vdd} {
     if {$eoc eq ""} {
         error "eoc never rises after the eighth release"
     }
-    set tau [measure::regeneration_tau $record v(cmpp) v(cmpn) $rises]
+    set tau [measure::regeneration_tau $record v(cmpp) v(cmpn) $rises 0.1 0.4]
     return [dict create cycles $cycles tau $tau \
         start [expr {[lindex $rises 0] - $clock_fall}] \
         finish [expr {$eoc - [lindex $rises end]}]]

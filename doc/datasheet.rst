@@ -271,7 +271,7 @@ The specification's power limit of 0.6 mW holds at 1.2 V and 27 C, which is tt. 
 
 The 25 and 40 MS/s rows come from the sign-off run. The 10 MS/s row comes from one ramp run of our own on 2026-12-23 at commit 7a6908a, whose cells and testbenches are those of the sign-off run (`signoff sim signoff/umbra.toml ramp --corner tt --at fsample=10e6`, core extracted). Its codes were exact, eoc came 60.35 ns before clk rose, and the run took 923 s of ngspice CPU time. The clock stays 25% high at every rate, and the energy per conversion rises at 10 MS/s because the current between conversions flows for longer.
 
-The Walden figure of merit, P / (2^ENOB x fs) with the 0.538 mW at 25 MS/s and tt and the ENOB of the model's near-Nyquist SNDR at tt, is @FOM@ fJ per conversion step.
+The Walden figure of merit, P / (2^ENOB x fs) with the 0.538 mW at 25 MS/s and tt and the ENOB of the model's near-Nyquist SNDR at tt (7.73 bits, the worst of 5 samples), is 102 fJ per conversion step.
 
 Input range and overrange
 -------------------------
@@ -285,10 +285,97 @@ Power-up
 
 The bootstrap capacitors charge only while clk is low. With vdd and vref rising in 1 ns and clk high straight away, the first conversion after power-up returned 181 at tt and no valid code at ss_cold (its conversion did not end in its window) for an input of code 200, and 201 at ff_hot. The second and later conversions returned 200 at tt and ss_cold and 201 at ff_hot (power-up testbench, core extracted). The first conversion after power-up must be discarded.
 
+Behavioural model
+-----------------
+
+The records that are too long for transistors, a near-Nyquist spectrum and the DNL over all 256 codes, come from a Tcl model of the converter (model/umbra.tcl). A conversion in the model follows the circuit step by step. The input is sampled onto the two top plates with kT/C noise and with the sampler's error, which we take as a third harmonic whose peak is the sampler testbench's largest error on a held near-Nyquist tone. Each of the eight decisions then compares the top plates with the comparator offset at that decision's common mode, interpolated between the offsets measured at 0.5 V and 0.057 V on the same mismatch sample, plus a Gaussian comparator noise. The higher plate is stepped down by vref times its measured weight. Each decision takes tau ln(vref / abs(v)) on top of the loop delay of its bit cycle, and a decision that would come after the end of the window is lost, with every later one.
+
+The model bench (benches/model.tcl) simulates the blocks it needs at its own corner and mismatch sample before it runs the model, through the same netlist as every other row:
+
+.. list-table:: model parameters, nominal sample
+   :header-rows: 1
+
+   * - Parameter
+     - Testbench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - MSB weight (units of 1/128 of the step)
+     - dac
+     - 63.60
+     - 63.70
+     - 63.50
+   * - top-plate capacitance a side (pF)
+     - dac
+     - 3.174
+     - 3.477
+     - 2.870
+   * - kT/C noise a side (uV)
+     - from the above
+     - 36.1
+     - 30.4
+     - 43.8
+   * - comparator noise, input referred (uV rms)
+     - cmpnoise (.noise estimate)
+     - 712
+     - 522
+     - 954
+   * - sampler error near Nyquist (LSB)
+     - sampler
+     - 0.014
+     - 0.011
+     - 0.008
+   * - longest bit cycle at 1 LSB (ns)
+     - bitcycle, 1 LSB run
+     - 1.82
+     - 2.99
+     - 1.33
+   * - regeneration time constant tau (ps)
+     - bitcycle, 1 LSB run
+     - 64.4
+     - 130.2
+     - 40.2
+
+The comparator offsets at the two common modes come from the offset testbench (schematic) and are zero within 0.6 mV on the nominal sample. The bit-cycle and tau figures are core extracted, the rest schematic. These figures come from `signoff sim signoff/umbra.toml model --corner CORNER --samples 0` at commit b6b18a8 on 2026-12-23, and each run took about 95 s of ngspice CPU time.
+
+The comparator noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The cmpnoise testbench measures the preamplifier's integration window T and its bias at mid-window in a transient, then runs .noise on a copy of the comparator held at that bias, and takes sqrt(S / 2T) for the input-referred white density S. It leaves out the latch's own noise after the window, the reset noise on the preamp outputs and flicker noise. The run uses Sparse in place of KLU, because ngspice refuses .noise under KLU.
+
+The SNDR comes from 4096 conversions of a coherent tone of 2039 cycles (12.445 MHz at 25 MS/s) at -1 dBFS, with every noise source drawn from a seed that follows the mismatch sample, and the FFT of tcllib's math::fourier. The DNL and INL come from the transition levels of a noise-free ramp of 64 points per LSB, against the line through the first and last transitions. The bench writes the spectrum and the linearity into model_spectrum.txt and model_linearity.txt of its run folder.
+
+.. list-table:: model figures, worst of 5 fixed-seed samples
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - SNDR near Nyquist (dB), at least 46
+     - 48.28
+     - 48.37
+     - 47.48
+   * - ENOB (bits)
+     - 7.73
+     - 7.74
+     - 7.60
+   * - largest DNL (LSB), at most 0.5 (stretch)
+     - 1.00
+     - 1.06
+     - 1.30
+   * - largest INL (LSB)
+     - 1.01
+     - 1.07
+     - 1.31
+
+These come from `signoff sim signoff/umbra.toml model --corner CORNER` (the sndr and dnl rows' 5 samples) at commit b6b18a8 on 2026-12-23. An ideal 8-bit converter gives 48.9 dB at -1 dBFS, so the circuit loses 0.4 to 1.4 dB, mostly to comparator noise, which is largest at ff_hot. The DNL misses its stretch limit in 5 of the 15 samples. In each of them the comparator offset moves with the common mode by about a LSB (sample 4 at tt has 7.8 mV at cm 0.5 V and 14.9 mV at cm 0.057 V), so the late decisions, which all sit near 0.06 V, see a different threshold from the MSB, and codes are lost or doubled at the MSB's transitions. An offset that stays put along the common-mode walk would remove this.
+
+@MC_TEXT@
+
+The model's codes for the 17 ramp levels are compared with the transistors' in the ramp testbench, which simulates the model's blocks itself at the same corner (model_agreement row). At tt the two differ by 1 LSB at three levels (codes 17, 68 and 238), where the model's codes sit one further from mid-scale than the transistors'. The model's MSB weight of 63.60 units of 128 puts its transitions 0.6% closer to mid-scale than ideal, while the transistors gave the ideal codes at those levels. The weights are measured by AC with the comparator in reset, and we have not found which part of the circuit's own conversion makes up the difference.
+
 Results
 -------
 
-The table holds every row of the sign-off configuration at every corner, with the margin to its limit in parentheses. A negative margin is a miss, and an empty cell is a corner at which the row is not set. Rows marked (stretch) gate nothing, and rows marked (own) are the project's own, which guard the design review's findings. A row with two figures in a cell gives them at -40 C / 125 C, or at cm 0.5 V / 0.057 V for the offset, and its margin is that of the worse one. The model rows are filled in from the model's run.
+The table holds every row of the sign-off configuration at every corner, with the margin to its limit in parentheses. A negative margin is a miss, and an empty cell is a corner at which the row is not set. Rows marked (stretch) gate nothing, and rows marked (own) are the project's own, which guard the design review's findings. A row with two figures in a cell gives them at -40 C / 125 C, or at cm 0.5 V / 0.057 V for the offset, and its margin is that of the worse one. The model rows come from the model runs named in Behavioural model, each the worst of its 5 samples.
 
 .. list-table::
    :header-rows: 1
@@ -350,13 +437,13 @@ The table holds every row of the sign-off configuration at every corner, with th
      - core extracted
    * - sndr: near-Nyquist SNDR (dB)
      - at least 46
-     - @MODEL_SNDR_TT@
-     - @MODEL_SNDR_SS@
-     - @MODEL_SNDR_FF@
+     - 48.28 (2.28)
+     - 48.37 (2.37)
+     - 47.48 (1.48)
      - model
    * - model_agreement: model against transistor ramp codes (LSB)
      - at most 1
-     - @MODEL_AGREE_TT@
+     - 1 (0)
      - @MODEL_AGREE_SS@
      - @MODEL_AGREE_FF@
      - model against core extracted
@@ -374,9 +461,9 @@ The table holds every row of the sign-off configuration at every corner, with th
      - core extracted
    * - dnl: largest DNL over 256 codes (LSB) (stretch)
      - at most 0.5
-     - @MODEL_DNL_TT@
-     - @MODEL_DNL_SS@
-     - @MODEL_DNL_FF@
+     - 1.00 (-0.50, missed)
+     - 1.06 (-0.56, missed)
+     - 1.30 (-0.80, missed)
      - model
    * - msb_settled: codes 64 and 191 exact (LSB) (own)
      - at most 0
@@ -503,13 +590,13 @@ Two more figures of the model, from the same runs as its rows, are judged by no 
      - ss_cold
      - ff_hot
    * - ENOB of the near-Nyquist SNDR (bits)
-     - @MODEL_ENOB_TT@
-     - @MODEL_ENOB_SS@
-     - @MODEL_ENOB_FF@
+     - 7.73
+     - 7.74
+     - 7.60
    * - largest INL (LSB)
-     - @MODEL_INL_TT@
-     - @MODEL_INL_SS@
-     - @MODEL_INL_FF@
+     - 1.01
+     - 1.07
+     - 1.31
 
 The misses, each listed in signoff/pending:
 
@@ -550,7 +637,7 @@ From its Section 3.2 we take the comparator reset loop: node A (cmp_en) with a r
 
 From its Section 3.3.2 we take the NAND valid in place of an XOR. A metastable decision lets both comparator outputs fall, which still fires valid and moves the loop on, and as the section notes, the code is then off by at most 1 LSB. The metastability detectors that the section weighs are left out. Our latches carry long, narrow keepers that finish a metastable decision after the comparator has reset, and eoc and the node A pull-down wait for the latch to resolve. With the input 50 uV from a threshold, eoc still came 4.71 ns before the window's end at ss_cold (meta_eoc row).
 
-Two features of the thesis are dropped. Its converter resolves 11 bits in 13 steps, whose redundant first steps tolerate decision errors, and its comparator noise control (Section 3.3.1) switches capacitors onto the preamp outputs after a chosen step, fast and noisy for the redundant steps, slow and quiet for the last ones. At 8 bits we use eight binary steps with no redundancy, because the MSB step settles to 0.5 LSB with 0.18 ns or more to spare in the shortest reset window (reset_window row). A single comparator setting is used throughout, because the design's noise budget puts the comparator at 0.8 mV rms or less against 2.03 mV of quantization noise at the input. The sndr row checks that budget at every corner with the model, whose comparator noise comes from a .noise estimate. The next version, at 10 bits, brings redundant steps back.
+Two features of the thesis are dropped. Its converter resolves 11 bits in 13 steps, whose redundant first steps tolerate decision errors, and its comparator noise control (Section 3.3.1) switches capacitors onto the preamp outputs after a chosen step, fast and noisy for the redundant steps, slow and quiet for the last ones. At 8 bits we use eight binary steps with no redundancy, because the MSB step settles to 0.5 LSB with 0.18 ns or more to spare in the shortest reset window (reset_window row). A single comparator setting is used throughout, because the comparator's noise, 0.52 to 0.95 mV rms by the .noise estimate, is well below the 2.03 mV rms of quantization noise. The sndr row checks that at every corner with the model. The next version, at 10 bits, brings redundant steps back.
 
 Every device was resized for 130 nm and 1.2 V. The thesis's steps take about 142 ps at 28 nm (its Section 3.4), and ours take 1.2 to 3.0 ns, so every delay and window was scaled to the DAC's settling and the kit's devices rather than copied. The temporizer stages have minimum channels and wide series devices (4 um PMOS in the NOR stages and 1.6 um NMOS in the NAND stages), because each drawn stage drives 4 to 9 fF of wiring, and take about 60 ps a stage at tt once drawn. The DAC drivers are 24 um wide for the 64-unit step (1.58 pF), which settles it to 0.5 LSB in about 0.5 ns at tt. The comparator's PMOS input pair is 10 um / 0.3 um with its wells on the tail, because a 5 um / 0.4 um pair with its wells on vdd had too little overdrive at ss_cold and 1.08 V and took 1.11 ns from release to decision. Its preamplifier tail is held one pair Vsg above the input during reset and kicked up by a small capacitor at release, so the pair starts with a similar overdrive at the first decision (common mode 0.5 V) as at the last (0.057 V). The latch's inner resets run from a weak inverter, so they hold its inner nodes until the preamp has passed the latch inputs' threshold, which keeps those nodes within the supply. The DAC unit is a 4 um square cap_cmim (24.6 fF at tt), large enough that the top-plate parasitic stays under 2 units.
 
@@ -573,4 +660,12 @@ Plots
 
    cmp_en and the top plate of the load array over the eight decisions of one conversion with 1 LSB at the comparator (bitcycle testbench at tt and -40 C, core extracted, comparator schematic). The shortest reset window exceeds the MSB step's settling to 0.5 LSB by 0.27 ns.
 
-These plots and the timing diagram are drawn by `tclsh doc/plots/plots.tcl RUN_DIR` with gnuplot, from the records of the sign-off run. The model's spectrum near Nyquist and its DNL and INL against code are drawn by `tclsh doc/plots/model_plots.tcl MODEL_DIR`, from the model_spectrum.txt and model_linearity.txt of one model run, into doc/plots/model_spectrum.png and doc/plots/model_linearity.png.
+.. figure:: plots/model_spectrum.png
+
+   Spectrum of the model's -1 dBFS tone at 12.445 MHz in sample 4 at ff_hot, the sndr row's worst sample (47.48 dB, model).
+
+.. figure:: plots/model_linearity.png
+
+   DNL and INL of the same sample against code (model). The largest errors sit at the MSB's transition and at those of the next two bits, whose decisions are made at a common mode furthest from that of the last decisions.
+
+The first four plots and the timing diagram are drawn by `tclsh doc/plots/plots.tcl RUN_DIR` with gnuplot, from the records of the sign-off run. The two model plots are drawn by `tclsh doc/plots/model_plots.tcl MODEL_DIR` from the model_spectrum.txt and model_linearity.txt of one model run, here build/m_ff/spec/model/ff_hot_sample_4 of `signoff sim signoff/umbra.toml model --corner ff_hot --out build/m_ff` at commit b6b18a8.

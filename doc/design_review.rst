@@ -87,7 +87,7 @@ Second review
      - The model would add only kT/C noise to an ideal sample, while a weakly boosted switch at ss_cold distorts a near-Nyquist tone.
      - moderate
      - The sampler bench converts a -1 dBFS near-Nyquist sine at every corner; the model must take the measured error.
-     - Row sampler_tracking. Open: the model is not built yet.
+     - Row sampler_tracking. The model bench runs the sampler bench at its own corner and sample and takes the largest held error as a third harmonic of that size.
    * - 5
      - The top-plate parasitic shrinks the range to +/-0.857 V, so the specified full scale clips by about 6 LSB at its ends.
      - serious
@@ -122,7 +122,7 @@ The landed circuit was read cell by cell and its benches were rerun. Each case b
      - The offset moved with the common mode (paired sigma 1.9 mV at tt between cm 0.5 and 0.057 V), a DNL error that no row saw, and the low point was set at 0.07 V.
      - serious
      - The offset row runs at cm 0.5 and 0.057 V at every corner, and for every sample the run at cm 0.5 measures both common modes on one mismatch draw and prints their difference for the model. A redesign for a smaller offset and shift was tried and not kept (Design failures, Comparator). Open: 6.8 mV at ff_hot and cm 0.057.
-     - Row offset; the offset bench's offset_shift_mv. The model's dnl and sndr rows come with the model.
+     - Row offset; the offset bench's offset_shift_mv. The model takes each decision's offset at its own common mode from both offsets of the sample, and its dnl row (stretch) misses by up to 0.8 LSB in the samples whose offset moves by about a LSB.
    * - C4
      - The comparator tail was kicked above vdd (56 mV at tt, 129 mV at ss_cold), and the tail switch saw 1.32 V at ff_hot. A bench over every device then found 1.40 V across a latch input at tt, from dp and dn kicking xn and xp above vdd at release.
      - moderate

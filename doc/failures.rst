@@ -206,6 +206,18 @@ Release node kicked by enb (open)
 
    On cmpdelay with the extracted comparator, the committed layout reaches 1.53 V on xmrel_n at tt and 1.43 V at ss_cold, with release 330 mV past both rails. In the first of the two layouts recorded under the slow comparator, release lay between tail and an empty track, with cmp_en beyond the empty track and enb beyond cmp_en (1.7 fF to enb, 1.8 fF to cmp_en and 5.2 fF to tail). tail and cmp_en move with release and cancel most of the kick from enb, so release went only 72 mV past vdd at tt. enb itself lay beside cmp_en, however, and went 130 mV past vdd, so xmi_n reached 1.33 V at tt (1.24 V at ss_cold on xmk_n). In the second, release had an empty track on either side, with cmp_en and enb a track further out (1.8 and 3.7 fF), and went 150 mV above vdd and 190 mV below vss, so xmrel_p reached 1.39 V at tt and 1.29 V at ss_cold. release needs neighbours that move with it (tail, kick or cmp_en) with enb at least two tracks away, and enb needs a track of its own between it and cmp_en.
 
+Behavioural model
+-----------------
+
+Offset interpolated at the input's common mode
+   The first model took every decision's offset at cm 0.5 V, because its offset procedure unpacked the parameters, whose input common mode cm overwrote the argument of the same name. A model test with an offset at cm 0.057 V alone caught it. The argument is now called common.
+
+No .noise under KLU
+   ngspice refuses .noise with the KLU solver, which the sign-off configuration sets for every run. The comparator noise testbench has a `.option sparse` line after the header, so its whole run uses Sparse.
+
+DNL from the offset's walk along the common mode (open)
+   The model's DNL reaches 1.00, 1.06 and 1.30 LSB at tt, ss_cold and ff_hot in the worst of 5 samples, against the 0.5 LSB stretch limit. In those samples the comparator's offset differs by about a LSB between cm 0.5 V, where the MSB is decided, and cm 0.057 V, near which the last decisions sit (sample 4 at tt has 7.8 and 14.9 mV). The MSB's threshold then lies a LSB away from where the lower bits expect it, and codes are lost or doubled there. This is the cause of the offset row's miss at cm 0.057 V, whose four attempts are recorded under Comparator, and it stays open with that row.
+
 Sign-off run
 ------------
 

@@ -8,21 +8,25 @@
 package require math::statistics
 source [file join [file dirname [info script]] parameters.tcl]
 
-# figure, limit, whether the limit is a least value
-set figures {
-    sndr_db 46.0 1
-    enob {} 1
-    dnl_lsb 0.5 0
-    inl_lsb {} 0
+namespace eval mc {
+    # figure, limit, whether the limit is a least value
+    variable figures {
+        sndr_db 46.0 1
+        enob {} 1
+        dnl_lsb 0.5 0
+        inl_lsb {} 0
+    }
 }
 
-proc summary {folder count} {
-    global figures
+# Returns a table (a header line, then one line a figure) and a dict of each
+# figure's values in sample order.
+proc mc::summary {folder count} {
+    variable figures
     set runs [glob -nocomplain -type d -directory [file join $folder spec model] *_sample_*]
     if {[llength $runs] != $count} {
         error "$folder holds [llength $runs] model samples, not $count"
     }
-    set names [dict keys $figures]
+    set names [lmap {name limit least} $figures {set name}]
     set values [dict create]
     foreach run [lsort -dictionary $runs] {
         set log [file join $run command.log]
@@ -62,7 +66,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         exit 2
     }
     try {
-        lassign [summary {*}$argv] table values
+        lassign [mc::summary {*}$argv] table values
     } on error message {
         puts stderr "mc: $message"
         exit 1

@@ -272,4 +272,21 @@ test assemble-4 {a missing noise figure fails} -body {
     parameters::assemble $settings $dac $offset [dict create] $timing $sampler
 } -returnCodes error -match glob -result {*noise_uv is missing*}
 
+# Monte Carlo summary
+
+source [file join $root model mc.tcl]
+
+test mc-1 {the summary gives mean, sigma, worst and the samples past each limit} -body {
+    lassign [mc::summary [file join $root tests cases mc] 3] table values
+    list [split $table \n] [dict get $values sndr_db]
+} -result {{{figure mean sigma worst limit failing} {sndr_db 46.667 1.528 45.000 46.0 1} {enob 7.457 0.254 7.180 - 0} {dnl_lsb 0.400 0.200 0.600 0.5 1} {inl_lsb 0.300 0.200 0.500 - 0}} {48.0 45.0 47.0}}
+
+test mc-2 {a run with fewer samples than asked for fails} -body {
+    mc::summary [file join $root tests cases mc] 4
+} -returnCodes error -match glob -result {*holds 3 model samples, not 4*}
+
+test mc-3 {a garbled figure in a sample fails} -body {
+    mc::summary [file join $root tests cases mc_garbled] 1
+} -returnCodes error -match glob -result {*sndr_db has a bad value '4x8'*}
+
 cleanupTests

@@ -370,7 +370,7 @@ These come from `signoff sim signoff/umbra.toml model --corner CORNER` (the sndr
 
 @MC_TEXT@
 
-The model's codes for the 17 ramp levels are compared with the transistors' in the ramp testbench, which simulates the model's blocks itself at the same corner (model_agreement row). At tt the two differ by 1 LSB at three levels (codes 17, 68 and 238), where the model's codes sit one further from mid-scale than the transistors'. The model's MSB weight of 63.60 units of 128 puts its transitions 0.6% closer to mid-scale than ideal, while the transistors gave the ideal codes at those levels. The weights are measured by AC with the comparator in reset, and we have not found which part of the circuit's own conversion makes up the difference.
+The model's codes for the 17 ramp levels are compared with the transistors' in the ramp testbench, which simulates the model's blocks itself at the same corner (model_agreement row). The two differ by 1 LSB at every corner, the row's limit, and by no more. At tt they differ at three levels (codes 17, 68 and 238) and at ss_cold at one (17), where the model's codes sit one further from mid-scale than the transistors'. At ff_hot they differ at code 17 and 68 in the same way, and at codes 136, 153 and 170, where the transistors read one above their ideal codes and the model does not (Input range and overrange). These come from `signoff sim signoff/umbra.toml ramp --corner CORNER` at commit b6b18a8 on 2026-12-23 (with `--at fsample=25e6` at ss_cold and ff_hot), whose model blocks took 92, 107 and 93 s of CPU time at tt, ss_cold and ff_hot. The model's MSB weight of 63.60 units of 128 puts its transitions 0.6% closer to mid-scale than ideal, while the transistors gave the ideal codes at those levels. The weights are measured by AC with the comparator in reset, and we have not found which part of the circuit's own conversion makes up the difference.
 
 Results
 -------
@@ -444,8 +444,8 @@ The table holds every row of the sign-off configuration at every corner, with th
    * - model_agreement: model against transistor ramp codes (LSB)
      - at most 1
      - 1 (0)
-     - @MODEL_AGREE_SS@
-     - @MODEL_AGREE_FF@
+     - 1 (0)
+     - 1 (0)
      - model against core extracted
    * - speed_40: 40 MS/s ramp eoc slack (ns) (stretch)
      - at least 0

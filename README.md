@@ -34,7 +34,7 @@ The specification names tcllib's math::fourier for the model's FFT. tcllib 2.0 h
 
 The OSDI models are not loaded by ngspice itself. Under `signoff`, every run gets a start-up file that signoff writes into build/signoff/umbra/spice/.spiceinit, with an `osdi` line for each file in the kit's libs.tech/ngspice/osdi and SPICE_USERINIT_DIR and PDK set to match, so no set-up is needed for the make targets. To run a deck from build/ by hand, copy the kit's own start-up file, $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit, beside it and set PDK=ihp-sg13g2. That file loads psp103.osdi, psp103_nqs.osdi, r3_cmc.osdi and mosvar.osdi through $PDK_ROOT/$PDK, and this machine sets PDK=sky130A by default, so without the change ngspice finds no sg13_lv model.
 
-On a new machine, `make ramp` is the first check and `make test` the whole one (see Use). At tt, `make ramp` runs the 25 MS/s and the 40 MS/s ramp, which took 788 s and 586 s of ngspice CPU time in the sign-off run named under Results (cpu_s of each ramp), and `make ramp FSAMPLE=25e6` runs the first alone. Each ramp runs on one core, so its wall time is close to its CPU time: a 10 MS/s ramp at tt took 923 s of CPU time and 15.5 minutes on 2026-12-23. `.ci/run`, which ends in `make test`, took 34.6 minutes of wall time on 8 cores in that run, measured in a clean clone.
+On a new machine, `make ramp` is the first check and `make test` the whole one (see Use). At tt, `make ramp` runs the 25 MS/s and the 40 MS/s ramp, which took 788 s and 586 s of ngspice CPU time in the sign-off run named under Results (cpu_s of each ramp), and `make ramp FSAMPLE=25e6` runs the first alone. Each ramp then runs the model's block testbenches at its corner for the model_agreement row, which added 92 and 97 s of CPU time at tt in a ramp run of our own at commit b6b18a8 (`make ramp`, whose two ramps took 558 and 474 s there on a quieter machine). Each ramp runs on one core, so its wall time is close to its CPU time: a 10 MS/s ramp at tt took 923 s of CPU time and 15.5 minutes on 2026-12-23. `.ci/run`, which ends in `make test`, took 34.6 minutes of wall time on 8 cores in that run, measured in a clean clone.
 
 ## Results
 
@@ -62,6 +62,9 @@ Every figure below comes from `.ci/run` in a clean clone of this repository with
 | sampler near-Nyquist error (our own, schematic) | at most 0.25 LSB | 0.014 | 0.011 | 0.008 |
 | sampler hold feedthrough (our own, schematic) | at most 0.1 LSB | 0.0005 | 0.0002 | 0.044 |
 | sampler largest device voltage (our own, schematic) | at most 1.32 V | 1.30 | 1.26 | 1.39 (missed) |
+| SNDR near Nyquist, worst of 5 samples (model) | at least 46 dB | 48.28 | 48.37 | 47.48 |
+| model against transistor codes on the ramp | at most 1 LSB | 1 | 1 | 1 |
+| DNL over 256 codes, worst of 5 samples (model, stretch) | at most 0.5 LSB | 1.00 (missed) | 1.06 (missed) | 1.30 (missed) |
 
 The drawn cells pass their own configurations (zero DRC errors, an LVS match, one row on the extracted cell at each corner), except the comparator's release row:
 
@@ -71,7 +74,7 @@ The drawn cells pass their own configurations (zero DRC errors, an LVS match, on
 | umbra_reset_loop | 1318 um2 | temporizer at trim2, at most 1.2 ns | 0.56 | 0.94 | 0.40 |
 | umbra_comparator | 648 um2 | release to decision, at most 0.75 ns | 0.52 | 1.41 (missed) | 0.42 |
 
-The ramp's power includes 34 uA of vdd current between eoc and the next rising clk edge at tt. At ff_hot the ramp's codes from 137 to 239 read one above their ideal codes, and code 255, which cannot go higher, lies 0.97 LSB below the best-fit line, which is the fit error there. The SNDR and model-agreement rows wait for the behavioural model. Each block's shortest bench was also run at the crossings of the specification's ranges, and its results are in the Crossings document. Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their figures and reasons. The datasheet (doc/datasheet.rst) gives every row at every corner with its margin and view, and the pins, timing and power that an integrator needs.
+The ramp's power includes 34 uA of vdd current between eoc and the next rising clk edge at tt. At ff_hot the ramp's codes from 137 to 239 read one above their ideal codes, and code 255, which cannot go higher, lies 0.97 LSB below the best-fit line, which is the fit error there. The model rows come from `signoff sim signoff/umbra.toml model --corner CORNER` and, for the agreement, from the ramp at each corner, at commit b6b18a8 on 2026-12-23, whose cells and transistor testbenches are those of the sign-off run (Behavioural model in the datasheet). The DNL misses its stretch limit in the samples whose comparator offset moves by about a LSB along the common-mode walk. Each block's shortest bench was also run at the crossings of the specification's ranges, and its results are in the Crossings document. Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their figures and reasons. The datasheet (doc/datasheet.rst) gives every row at every corner with its margin and view, and the pins, timing and power that an integrator needs.
 
 ## Use
 
@@ -80,6 +83,8 @@ The ramp's power includes 34 uA of vdd current between eoc and the next rising c
     make meta            # inputs 50 uV from the MSB and the 128/129 thresholds (CORNER as above)
     make trim            # reset window and bit cycle of every trim word (CORNER as above)
     make powerup         # the first four conversions after vdd and vref rise
+    make model           # the behavioural model's SNDR, DNL and INL, 5 samples (CORNER as above)
+    make mc              # outside CI: the model over 200 samples at ff_hot, summarised by model/mc.tcl
     make layout          # the drawn cells into build/layout
     make crossings       # once, outside CI: each block's shortest bench at the crossings, into doc/crossings.rst
 

@@ -15,11 +15,7 @@ if {$out_dir eq ""} {
 set work [file join [pwd] build plots]
 file mkdir $work $out_dir
 
-proc gnuplot {script} {
-    set channel [open |[list gnuplot] w]
-    puts $channel $script
-    close $channel
-}
+namespace import sheet::gnuplot sheet::write_data
 
 # Reads the named columns of a model output, which must have them all.
 proc model_columns {path names} {

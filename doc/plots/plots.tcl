@@ -14,17 +14,7 @@ set corners {tt ss_cold ff_hot}
 set work [file join [pwd] build plots]
 file mkdir $work
 
-proc gnuplot {script} {
-    set channel [open |[list gnuplot] w]
-    puts $channel $script
-    close $channel
-}
-
-proc write_data {path lines} {
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-}
+namespace import sheet::gnuplot sheet::write_data
 
 # ramp targets, as in benches/ramp.tcl
 set targets {}

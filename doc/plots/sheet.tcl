@@ -6,6 +6,21 @@ namespace eval sheet {
     namespace export *
 }
 
+# Plot output
+
+# Runs a gnuplot script; gnuplot's own errors end the script with an error.
+proc sheet::gnuplot {script} {
+    set channel [open |[list gnuplot] w]
+    puts $channel $script
+    close $channel
+}
+
+proc sheet::write_data {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
 # Run folders
 
 proc sheet::read_file {path} {

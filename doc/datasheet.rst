@@ -368,7 +368,40 @@ The SNDR comes from 4096 conversions of a coherent tone of 2039 cycles (12.445 M
 
 These come from `signoff sim signoff/umbra.toml model --corner CORNER` (the sndr and dnl rows' 5 samples) at commit b6b18a8 on 2026-12-23. An ideal 8-bit converter gives 48.9 dB at -1 dBFS, so the circuit loses 0.4 to 1.4 dB, mostly to comparator noise, which is largest at ff_hot. The DNL misses its stretch limit in 5 of the 15 samples. In each of them the comparator offset moves with the common mode by about a LSB (sample 4 at tt has 7.8 mV at cm 0.5 V and 14.9 mV at cm 0.057 V), so the late decisions, which all sit near 0.06 V, see a different threshold from the MSB, and codes are lost or doubled at the MSB's transitions. An offset that stays put along the common-mode walk would remove this.
 
-@MC_TEXT@
+`make mc` runs the model bench over 200 fixed-seed samples at ff_hot, the corner with the lowest SNDR in the sndr row, and summarises them with model/mc.tcl. The run below was made on 2026-12-23 at commit b6b18a8 (`make mc MC_JOBS=6`), and took 64 minutes on 6 cores, about 100 s of ngspice CPU time a sample.
+
+.. list-table:: model at ff_hot, 200 samples
+   :header-rows: 1
+
+   * - Figure
+     - mean
+     - sigma
+     - worst
+     - samples past the limit
+   * - SNDR near Nyquist (dB), at least 46
+     - 48.07
+     - 0.11
+     - 47.45
+     - 0
+   * - ENOB (bits)
+     - 7.69
+     - 0.018
+     - 7.59
+     -
+   * - largest DNL (LSB), at most 0.5 (stretch)
+     - 0.33
+     - 0.25
+     - 1.61
+     - 40
+   * - largest INL (LSB)
+     - 0.31
+     - 0.25
+     - 1.63
+     -
+
+.. figure:: plots/mc_histogram.png
+
+   SNDR and largest DNL of the 200 samples (model, ff_hot), drawn by `tclsh doc/plots/mc_plots.tcl build/mc` from the mc_samples.txt that model/mc.tcl writes.
 
 The model's codes for the 17 ramp levels are compared with the transistors' in the ramp testbench, which simulates the model's blocks itself at the same corner (model_agreement row). The two differ by 1 LSB at every corner, the row's limit, and by no more. At tt they differ at three levels (codes 17, 68 and 238) and at ss_cold at one (17), where the model's codes sit one further from mid-scale than the transistors'. At ff_hot they differ at code 17 and 68 in the same way, and at codes 136, 153 and 170, where the transistors read one above their ideal codes and the model does not (Input range and overrange). These come from `signoff sim signoff/umbra.toml ramp --corner CORNER` at commit b6b18a8 on 2026-12-23 (with `--at fsample=25e6` at ss_cold and ff_hot), whose model blocks took 92, 107 and 93 s of CPU time at tt, ss_cold and ff_hot. The model's MSB weight of 63.60 units of 128 puts its transitions 0.6% closer to mid-scale than ideal, while the transistors gave the ideal codes at those levels. The weights are measured by AC with the comparator in reset, and we have not found which part of the circuit's own conversion makes up the difference.
 

@@ -18,7 +18,7 @@ The input is tracked while clk is high and sampled on its falling edge. Eight de
 
 ## Setting up a machine
 
-`.ci/run` is the whole set-up that CI does. When tclsh is missing or cannot load tcltest, math::statistics and csv, or make or python3 is missing, it installs Debian's tcl, tcllib, make and python3 with apt-get. It then checks that signoff, ngspice, magic, klayout, tclsh, make and python3 are on PATH and that the IHP SG13G2 kit lies under $PDK_ROOT/ihp-sg13g2, stops with a message if not, and runs `make test`. Everything else must already be on the machine, and on this one it comes from these places:
+`.ci/run` is the whole set-up that CI does. When tclsh is missing or cannot load tcltest, math::statistics, math::fourier and csv, or make or python3 is missing, it installs Debian's tcl, tcllib, make and python3 with apt-get. It then checks that signoff, ngspice, magic, klayout, tclsh, make and python3 are on PATH and that the IHP SG13G2 kit lies under $PDK_ROOT/ihp-sg13g2, stops with a message if not, and runs `make test`. Everything else must already be on the machine, and on this one it comes from these places:
 
 | tool | on this machine |
 |---|---|

@@ -8,7 +8,7 @@ The input is tracked while clk is high and sampled on the falling edge. A bootst
 Where the figures come from
 ---------------------------
 
-Unless a figure names another run, it comes from the sign-off run of commit f2a60b6 on 2026-12-23, which ran `.ci/run` in a clean clone (the run in the README). No cell or testbench has changed since. The scripts in doc/plots that compute or draw its figures take the run folder (build/signoff/umbra/spec of that clone) as their argument. Each figure names its view:
+Unless a figure names another run, it comes from the sign-off run of commit f2a60b6 on 2026-12-23, which ran `.ci/run` in a clean clone. The cells have not changed since, and the testbenches only print more figures, so the sign-off run of commit 2c0ed55 on the same day (the run in the README) gave every transistor figure again, and gave the model figures quoted in Behavioural model. The scripts in doc/plots that compute or draw its figures take the run folder (build/signoff/umbra/spec of that clone) as their argument. Each figure names its view:
 
 .. list-table::
    :header-rows: 1
@@ -648,7 +648,7 @@ The misses, each listed in signoff/pending:
    * - umbra_comparator release
      - Once drawn, the preamp outputs carry 14 to 15 fF of wiring, which the preamp was not sized for. Four layouts and one preamp resize are recorded in Design failures, Layout. The macro therefore simulates the comparator's schematic.
 
-signoff/pending also holds the time of the sign-off run and the crossings. The whole `.ci/run` took 34.6 minutes on 8 cores, against the half hour CI is given, and the crossings of the specification's ranges (Crossings document) missed the offset at cm 0.057 V at every crossing, the sampler voltages at ff_cold and sampler_vgd at tt_wcs.
+signoff/pending also holds the time of the sign-off run and the crossings. The whole `.ci/run` took 48.9 minutes on 8 cores in the run at commit 2c0ed55, against the half hour CI is given, and the crossings of the specification's ranges (Crossings document) missed the offset at cm 0.057 V at every crossing, the sampler voltages at ff_cold and sampler_vgd at tt_wcs.
 
 Drawn core
 ----------

@@ -225,3 +225,5 @@ Sign-off run over its half hour (open)
    The first full sign-off run with bit_slice and reset_loop simulated extracted took 42.7 minutes of wall time and 300 CPU minutes on 8 cores, against the half hour that CI is given. Magic extracts each finger as a device of its own, so the extracted slice had 138 devices against 76 on its schematic and reset_loop had 157 against 104, and every device costs a PSP evaluation at each Newton iteration. Merging the parallel fingers in a copy of an extracted msb deck, as a test only, cut its analysis time from 111 to 68 s at tt. The rows of both cells are now 4 um tall, so that no device needs more than two fingers (98 and 108 devices), which brought msb at tt from 120 to 101 CPU seconds and bitcycle at ss_cold from 251 to 175 s with the slice alone, and the run of the offset testbench at cm 0.057 now searches its own common mode alone, which halves its CPU time. A larger maximum step in the whole-macro decks (100 and 200 ps), trapezoidal integration, trtol 10, looser abstol and vntol, and device bypass each saved at most 8% on msb at tt and were not used.
 
    The sign-off run at commit f2a60b6, with both changes, took 34.6 minutes of wall time and 218 CPU minutes of simulation (mc2 60, ramp 47, meta 44, trim 20, offset 17 and bitcycle 16 minutes). The simulations alone would fill 8 cores for 27 minutes, but the 40 MS/s ramp is the last long run that the rows' order starts, 22 minutes in, and it runs alone for its last 2.5 minutes. The rest of the time goes to the faults, the drawn cells' configurations, the tests and the layout. Further cuts would need fewer devices in the slice or fewer runs of the rows, so the half hour is listed as missed in signoff/pending.
+
+   With the behavioural model in place, the sign-off run at commit 2c0ed55 took 48.9 minutes. The rows took 32.7 minutes and 227 CPU minutes, of which the model bench's 15 runs took 27 and the model blocks of the four ramps 8. The planted faults then took 15 minutes, because signoff runs each of the three faults with -j 2 for the whole of its run, and the model fault reruns the sndr row's 15 samples of about 100 s two at a time after the two msb faults have ended. A model run spends 54 s in the bit-cycle testbench and 26 s in the sampler testbench, so stopping the first at eoc and running only the sine of the second would shorten the fault by about a third; neither was tried.

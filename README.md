@@ -34,11 +34,11 @@ The specification names tcllib's math::fourier for the model's FFT. tcllib 2.0 h
 
 The OSDI models are not loaded by ngspice itself. Under `signoff`, every run gets a start-up file that signoff writes into build/signoff/umbra/spice/.spiceinit, with an `osdi` line for each file in the kit's libs.tech/ngspice/osdi and SPICE_USERINIT_DIR and PDK set to match, so no set-up is needed for the make targets. To run a deck from build/ by hand, copy the kit's own start-up file, $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit, beside it and set PDK=ihp-sg13g2. That file loads psp103.osdi, psp103_nqs.osdi, r3_cmc.osdi and mosvar.osdi through $PDK_ROOT/$PDK, and this machine sets PDK=sky130A by default, so without the change ngspice finds no sg13_lv model.
 
-On a new machine, `make ramp` is the first check and `make test` the whole one (see Use). At tt, `make ramp` runs the 25 MS/s and the 40 MS/s ramp, which took 788 s and 586 s of ngspice CPU time in the sign-off run named under Results (cpu_s of each ramp), and `make ramp FSAMPLE=25e6` runs the first alone. Each ramp then runs the model's block testbenches at its corner for the model_agreement row, which added 92 and 97 s of CPU time at tt in a ramp run of our own at commit b6b18a8 (`make ramp`, whose two ramps took 558 and 474 s there on a quieter machine). Each ramp runs on one core, so its wall time is close to its CPU time: a 10 MS/s ramp at tt took 923 s of CPU time and 15.5 minutes on 2026-12-23. `.ci/run`, which ends in `make test`, took 34.6 minutes of wall time on 8 cores in that run, measured in a clean clone.
+On a new machine, `make ramp` is the first check and `make test` the whole one (see Use). At tt, `make ramp` runs the 25 MS/s and the 40 MS/s ramp, which took 670 s and 527 s of ngspice CPU time in the sign-off run named under Results (cpu_s of each ramp), and `make ramp FSAMPLE=25e6` runs the first alone. Each ramp then runs the model's block testbenches at its corner for the model_agreement row, which took another 144 and 92 s there (model_cpu_s). Each ramp runs on one core, so its wall time is close to its CPU time: `make ramp` took 12 minutes on 2026-12-23 at commit b6b18a8, and a 10 MS/s ramp at tt took 923 s of CPU time and 15.5 minutes. `.ci/run`, which ends in `make test`, took 48.9 minutes of wall time on 8 cores in the sign-off run, measured in a clean clone.
 
 ## Results
 
-Every figure below comes from `.ci/run` in a clean clone of this repository with an empty HOME, made on 2026-12-23 at commit f2a60b6 (34.6 minutes on 8 cores, 218 CPU minutes of simulation, which misses the half hour CI is given and is listed in signoff/pending). In it `signoff run signoff/umbra.toml` simulated bit_slice and reset_loop from their extracted layouts (capacitance only) and every other cell from its schematic, with junction areas and estimated wire loads, so the view of every whole-macro and core row is "bit_slice and reset_loop extracted". The comparator is drawn too, but the macro still simulates its schematic (see Drawn core in the datasheet). Block rows on the sampler, comparator and DAC alone are schematic. Transients use ngspice with KLU and reltol 1e-3, and mismatch rows use fixed seeds. A limit is the specification's unless the row is marked as our own, and those rows guard the design review's findings.
+Every figure below comes from `.ci/run` in a clean clone of this repository with an empty HOME, made on 2026-12-23 at commit 2c0ed55 (48.9 minutes on 8 cores, with 227 CPU minutes of simulation for the rows and 34 for the planted faults, which misses the half hour CI is given and is listed in signoff/pending). Every transistor figure is the same as in the previous sign-off run at commit f2a60b6, and every model figure is the same as in the runs of our own named in the datasheet. In it `signoff run signoff/umbra.toml` simulated bit_slice and reset_loop from their extracted layouts (capacitance only) and every other cell from its schematic, with junction areas and estimated wire loads, so the view of every whole-macro and core row is "bit_slice and reset_loop extracted". The comparator is drawn too, but the macro still simulates its schematic (see Drawn core in the datasheet). Block rows on the sampler, comparator and DAC alone are schematic. Transients use ngspice with KLU and reltol 1e-3, and mismatch rows use fixed seeds. A limit is the specification's unless the row is marked as our own, and those rows guard the design review's findings.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -74,7 +74,7 @@ The drawn cells pass their own configurations (zero DRC errors, an LVS match, on
 | umbra_reset_loop | 1318 um2 | temporizer at trim2, at most 1.2 ns | 0.56 | 0.94 | 0.40 |
 | umbra_comparator | 648 um2 | release to decision, at most 0.75 ns | 0.52 | 1.41 (missed) | 0.42 |
 
-The ramp's power includes 34 uA of vdd current between eoc and the next rising clk edge at tt. At ff_hot the ramp's codes from 137 to 239 read one above their ideal codes, and code 255, which cannot go higher, lies 0.97 LSB below the best-fit line, which is the fit error there. The model rows come from `signoff sim signoff/umbra.toml model --corner CORNER` and, for the agreement, from the ramp at each corner, at commit b6b18a8 on 2026-12-23, whose cells and transistor testbenches are those of the sign-off run (Behavioural model in the datasheet). The DNL misses its stretch limit in the samples whose comparator offset moves by about a LSB along the common-mode walk. Each block's shortest bench was also run at the crossings of the specification's ranges, and its results are in the Crossings document. Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their figures and reasons. The datasheet (doc/datasheet.rst) gives every row at every corner with its margin and view, and the pins, timing and power that an integrator needs.
+The ramp's power includes 34 uA of vdd current between eoc and the next rising clk edge at tt. At ff_hot the ramp's codes from 137 to 239 read one above their ideal codes, and code 255, which cannot go higher, lies 0.97 LSB below the best-fit line, which is the fit error there. The model rows come from the model bench, whose blocks are simulated at the same corner and sample, and the agreement from the ramp at each corner, which simulates the model's blocks itself (Behavioural model in the datasheet). The DNL misses its stretch limit in the samples whose comparator offset moves by about a LSB along the common-mode walk. Each block's shortest bench was also run at the crossings of the specification's ranges, and its results are in the Crossings document. Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their figures and reasons. The datasheet (doc/datasheet.rst) gives every row at every corner with its margin and view, and the pins, timing and power that an integrator needs.
 
 ## Use
 

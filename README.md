@@ -34,7 +34,7 @@ The specification names tcllib's math::fourier for the model's FFT. tcllib 2.0 h
 
 The OSDI models are not loaded by ngspice itself. Under `signoff`, every run gets a start-up file that signoff writes into build/signoff/umbra/spice/.spiceinit, with an `osdi` line for each file in the kit's libs.tech/ngspice/osdi and SPICE_USERINIT_DIR and PDK set to match, so no set-up is needed for the make targets. To run a deck from build/ by hand, copy the kit's own start-up file, $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit, beside it and set PDK=ihp-sg13g2. That file loads psp103.osdi, psp103_nqs.osdi, r3_cmc.osdi and mosvar.osdi through $PDK_ROOT/$PDK, and this machine sets PDK=sky130A by default, so without the change ngspice finds no sg13_lv model.
 
-On a new machine, `make ramp` is the first check and `make test` the whole one (see Use). At tt, `make ramp` runs the 25 MS/s and the 40 MS/s ramp, which took 670 s and 527 s of ngspice CPU time in the sign-off run named under Results (cpu_s of each ramp), and `make ramp FSAMPLE=25e6` runs the first alone. Each ramp then runs the model's block testbenches at its corner for the model_agreement row, which took another 144 and 92 s there (model_cpu_s). Each ramp runs on one core, so its wall time is close to its CPU time: `make ramp` took 12 minutes on 2026-12-23 at commit b6b18a8, and a 10 MS/s ramp at tt took 923 s of CPU time and 15.5 minutes. `.ci/run`, which ends in `make test`, took 48.9 minutes of wall time on 8 cores in the sign-off run, measured in a clean clone.
+On a new machine, `make ramp` is the first check and `make test` the whole one (see Use). At tt, `make ramp` runs the 25 MS/s and the 40 MS/s ramp, which took 670 s and 527 s of ngspice CPU time in the sign-off run named under Results (cpu_s of each ramp), and `make ramp FSAMPLE=25e6` runs the first alone. Each ramp then runs the model's block testbenches at its corner for the model_agreement row, which took another 144 and 92 s there (model_cpu_s). Each ramp runs on one core, so its wall time is close to its CPU time: `make ramp` took 12 minutes and exited 0 on 2026-12-23 at commit 651ab5c, and a 10 MS/s ramp at tt took 923 s of CPU time and 15.5 minutes. `.ci/run`, which ends in `make test`, took 48.9 minutes of wall time on 8 cores in the sign-off run, measured in a clean clone.
 
 ## Results
 

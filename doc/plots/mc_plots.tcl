@@ -5,16 +5,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here sheet.tcl]
 namespace import sheet::gnuplot sheet::write_data
 
-if {[llength $argv] < 1 || [llength $argv] > 2} {
-    puts stderr "usage: tclsh doc/plots/mc_plots.tcl MC_DIR \[OUT_DIR\]"
-    exit 1
-}
-lassign $argv mc_dir out_dir
-if {$out_dir eq ""} {
-    set out_dir $here
-}
-set work [file join [pwd] build plots]
-file mkdir $work $out_dir
+lassign [sheet::folder_arguments mc_plots.tcl MC_DIR $argv $here] mc_dir out_dir work
 
 try {
     set record [measure::read_record [file join $mc_dir mc_samples.txt]]

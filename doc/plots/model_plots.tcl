@@ -4,16 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here sheet.tcl]
 
-if {[llength $argv] < 1 || [llength $argv] > 2} {
-    puts stderr "usage: tclsh doc/plots/model_plots.tcl MODEL_DIR \[OUT_DIR\]"
-    exit 1
-}
-lassign $argv model_dir out_dir
-if {$out_dir eq ""} {
-    set out_dir $here
-}
-set work [file join [pwd] build plots]
-file mkdir $work $out_dir
+lassign [sheet::folder_arguments model_plots.tcl MODEL_DIR $argv $here] model_dir out_dir work
 
 namespace import sheet::gnuplot sheet::write_data
 

@@ -21,6 +21,22 @@ proc sheet::write_data {path lines} {
     close $channel
 }
 
+# Arguments of a plot script that reads one folder: returns the folder, the
+# output folder (default: doc/plots) and the work folder, and makes the last two.
+proc sheet::folder_arguments {script folder_name arguments here} {
+    if {[llength $arguments] < 1 || [llength $arguments] > 2} {
+        puts stderr "usage: tclsh doc/plots/$script $folder_name \[OUT_DIR\]"
+        exit 1
+    }
+    lassign $arguments folder out_dir
+    if {$out_dir eq ""} {
+        set out_dir $here
+    }
+    set work [file join [pwd] build plots]
+    file mkdir $work $out_dir
+    return [list $folder $out_dir $work]
+}
+
 # Run folders
 
 proc sheet::read_file {path} {

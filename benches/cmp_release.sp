@@ -44,11 +44,13 @@ rvref vref_src vref 10
 venb enb_src 0 pulse({vdd} 0 1n 50p 50p 3n 4.1n)
 renb enb_src enb 50
 
-* 1 LSB up at cm 0.5, 1 LSB down at cm 0.07
-vhp hp 0 {0.5+lsb/2}
-vhn hn 0 {0.5-lsb/2}
-vlp lp 0 {0.07-lsb/2}
-vln ln 0 {0.07+lsb/2}
+* 1 LSB up at cm 0.5 and 1 LSB down at cm 0.07, moved by the offset search
+.param diff_high={lsb}
+.param diff_low={-lsb}
+vhp hp 0 {0.5+diff_high/2}
+vhn hn 0 {0.5-diff_high/2}
+vlp lp 0 {0.07+diff_low/2}
+vln ln 0 {0.07-diff_low/2}
 
 x1 enb vdd hp hn en1 p1 n1 release_case
 x2 enb vdd lp ln en2 p2 n2 release_case
@@ -86,6 +88,72 @@ else
   let release_ns = decision * 1e9
   echo release_ns = $&release_ns
 end
+destroy all
+
+* Offset at both common modes, no mismatch, both searched in the same trials.
+* Each trial judges the second decision, as the release cases do, 0.1 ns before
+* its reset; a positive outcome means inp was seen above inn. Search state stays
+* in the const plot, because every tran opens a new plot.
+let bad = 999
+let low_high = -0.032
+let high_high = 0.032
+let low_low = -0.032
+let high_low = 0.032
+let undecided_high = 0
+let undecided_low = 0
+
+* 64 mV halved 10 times resolves 0.06 mV
+let steps = 0
+while steps < 10
+  let middle_high = (low_high + high_high) / 2
+  let middle_low = (low_low + high_low) / 2
+  alterparam diff_high = $&middle_high
+  alterparam diff_low = $&middle_low
+  reset
+  tran 2p 8.1n 0 5p
+  let split_high = v(p1) - v(n1)
+  let split_low = v(p2) - v(n2)
+  let outcome = 0
+  meas tran outcome find split_high at=8.05n
+  set outcome_high = $&outcome
+  let outcome = 0
+  meas tran outcome find split_low at=8.05n
+  set outcome_low = $&outcome
+  destroy all
+
+  if abs($outcome_high) < 1e-6
+    let undecided_high = 1
+  end
+  if $outcome_high > 0
+    let high_high = middle_high
+  else
+    let low_high = middle_high
+  end
+  if abs($outcome_low) < 1e-6
+    let undecided_low = 1
+  end
+  if $outcome_low > 0
+    let high_low = middle_low
+  else
+    let low_low = middle_low
+  end
+  let steps = steps + 1
+end
+
+let offset_high = bad
+let offset_low = bad
+if undecided_high = 0 and low_high > -0.0319 and high_high < 0.0319
+  let offset_high = (low_high + high_high) / 2 * 1000
+else
+  echo no flip within 32 mV at cm 0.5, or an undecided trial
+end
+if undecided_low = 0 and low_low > -0.0319 and high_low < 0.0319
+  let offset_low = (low_low + high_low) / 2 * 1000
+else
+  echo no flip within 32 mV at cm 0.07, or an undecided trial
+end
+echo offset_high_mv = $&offset_high
+echo offset_low_mv = $&offset_low
 source benches/cpu_time.cmd
 .endc
 .end

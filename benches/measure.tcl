@@ -451,6 +451,24 @@ proc measure::bisect {decide low high resolution} {
     return [expr {($low + $high) / 2.0}]
 }
 
+# Width in LSB of the code between two thresholds, lower first. A pair in
+# the wrong order fails rather than giving a negative width.
+proc measure::code_width {lower upper lsb} {
+    foreach value [list $lower $upper $lsb] {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                || [string match -nocase *inf* $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    if {!($lsb > 0)} {
+        error "the LSB must be positive, got $lsb"
+    }
+    if {$upper < $lower} {
+        error "upper threshold $upper lies below lower threshold $lower"
+    }
+    return [expr {($upper - $lower) / double($lsb)}]
+}
+
 # Comparator releases
 
 # Times cmp_en crosses half rising (releases) after the first clk fall,

@@ -75,6 +75,7 @@ macro::bench meta {
     macro::figure ctln8_v [format %.4f [measure::value_at $record v(xdut.xloop.ctln8) $instant]]
     macro::figure msb_threshold_mv [format %.4f [expr {1e3 * $msb}]]
     macro::figure last_threshold_mv [format %.4f [expr {1e3 * $last}]]
+    macro::figure code128_width_lsb [format %.4f [measure::code_width $msb $last $lsb]]
     macro::figure runs $runs
     macro::figure cpu_s [format %.1f $cpu]
     exit $failed

@@ -453,6 +453,42 @@ test bisect-6 {a garbled decision fails} -body {
     measure::bisect {apply {{level} {return ""}}} -0.05 0.05 5e-6
 } -returnCodes error -match glob -result {*not 0 or 1*}
 
+# Code width
+
+test width-1 {thresholds one LSB apart give a width of one} -body {
+    measure::code_width 0.2e-3 7.23125e-3 7.03125e-3
+} -match near -result 1.0
+
+test width-2 {unequal thresholds in order, either side of zero} -body {
+    list [measure::code_width -1.0e-3 4.625e-3 7.03125e-3] \
+        [measure::code_width 3.0e-3 11.4375e-3 7.03125e-3]
+} -match near -result {0.8 1.2}
+
+test width-3 {the same pair reversed fails} -body {
+    list [catch {measure::code_width 4.625e-3 -1.0e-3 7.03125e-3} a] $a \
+        [catch {measure::code_width 11.4375e-3 3.0e-3 7.03125e-3} b] $b
+} -result {1 {upper threshold -1.0e-3 lies below lower threshold 4.625e-3} 1 {upper threshold 3.0e-3 lies below lower threshold 11.4375e-3}}
+
+test width-4 {equal thresholds leave no code} -body {
+    measure::code_width 2.5e-3 2.5e-3 7.03125e-3
+} -result 0.0
+
+test width-5 {a missing threshold fails} -body {
+    list [catch {measure::code_width {} 7.2e-3 7.03125e-3} a] $a \
+        [catch {measure::code_width 0.2e-3 {} 7.03125e-3} b] $b
+} -result {1 {'' is not a number} 1 {'' is not a number}}
+
+test width-6 {garbled thresholds and LSB fail} -body {
+    list [catch {measure::code_width 0.2x 7.2e-3 7.03125e-3} a] $a \
+        [catch {measure::code_width 0.2e-3 nan 7.03125e-3} b] $b \
+        [catch {measure::code_width 0.2e-3 7.2e-3 inf} c] $c \
+        [catch {measure::code_width 0.2e-3 7.2e-3 0} d] $d
+} -result {1 {'0.2x' is not a number} 1 {'nan' is not a number} 1 {'inf' is not a number} 1 {the LSB must be positive, got 0}}
+
+test width-7 {a missing argument fails} -body {
+    measure::code_width 0.2e-3 7.2e-3
+} -returnCodes error -match glob -result {wrong # args*}
+
 # Settling
 
 # Exponential approach with tau = 1 ns, sampled every 10 ps over 10 ns

@@ -9,7 +9,7 @@ AT := $(if $(FSAMPLE),--at fsample=$(FSAMPLE))
 CROSSINGS := signoff/crossings/crossings.toml
 CROSSING_BENCHES := msb offset cmpdelay bitcycle sampler
 
-.PHONY: ramp meta powerup trim model mc test tcltest layout signoff pending crossings clean
+.PHONY: ramp meta powerup trim model mc offset-mc test tcltest layout signoff pending crossings clean
 
 ramp: layout
 	signoff sim $(CONFIG) ramp --corner $(CORNER) $(AT)
@@ -33,6 +33,21 @@ MC_JOBS ?= 8
 mc: layout
 	signoff sim $(CONFIG) model --corner $(MC_CORNER) --samples $(MC_SAMPLES) -j $(MC_JOBS) --out build/mc
 	tclsh model/mc.tcl build/mc $(MC_SAMPLES)
+
+# outside CI: comparator offset at cm 0.057 over 200 fixed-seed samples,
+# each corner into its own folder. The shift rows have no figure at cm 0.057,
+# so their lines are left out and the offset row alone sets the status.
+OFFSET_MC_CORNERS ?= ff_hot tt
+OFFSET_MC_SAMPLES ?= 200
+OFFSET_MC_JOBS ?= 8
+offset-mc: layout
+	@mkdir -p build/offset_mc; status=0; for corner in $(OFFSET_MC_CORNERS); do \
+	  echo "== offset at cm 0.057, $$corner, $(OFFSET_MC_SAMPLES) samples"; \
+	  signoff sim $(CONFIG) offset --corner $$corner --at cm=0.057 --samples $(OFFSET_MC_SAMPLES) \
+	    -j $(OFFSET_MC_JOBS) --out build/offset_mc/$$corner > build/offset_mc/$$corner.log 2>&1; \
+	  grep -v "^row offset_shift" build/offset_mc/$$corner.log; \
+	  grep -q "^row offset, met" build/offset_mc/$$corner.log || status=1; \
+	done; exit $$status
 
 test: tcltest layout signoff pending
 

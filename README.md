@@ -85,6 +85,7 @@ The ramp's power includes 34 uA of vdd current between eoc and the next rising c
     make powerup         # the first four conversions after vdd and vref rise
     make model           # the behavioural model's SNDR, DNL and INL, 5 samples (CORNER as above)
     make mc              # outside CI: the model over 200 samples at ff_hot, summarised by model/mc.tcl
+    make offset-mc       # outside CI: comparator offset at cm 0.057 over 200 samples at ff_hot and at tt
     make layout          # the drawn cells into build/layout
     make crossings       # once, outside CI: each block's shortest bench at the crossings, into doc/crossings.rst
 

@@ -3,7 +3,7 @@ UMBRA comparator: release to decision with 1 LSB at both ends of the common-mode
 .param lsb={2*vref/256}
 
 * one comparator on held top plates, driven and loaded as in the reset loop
-.subckt release_case enb_in vdd biasp biasn boostb cmp_en cmpp cmpn
+.subckt release_case enb_in vdd biasp biasn boost cmp_en cmpp cmpn
 xenp cmp_en enb_in vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xenn cmp_en enb_in 0 0 sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 cwire_en cmp_en 0 3f
@@ -14,7 +14,7 @@ ctopn topn 0 2.6p
 rbiasp biasp topp 100k
 rbiasn biasn topn 100k
 
-xdut topp topn cmp_en boostb cmpp cmpn vdd 0 umbra_comparator
+xdut topp topn cmp_en boost cmpp cmpn vdd 0 umbra_comparator
 
 * valid NAND and the inverters to the slices' pass gates
 xnan1 valid cmpp nmid 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -53,8 +53,8 @@ vlp lp 0 {0.07+diff_low/2}
 vln ln 0 {0.07-diff_low/2}
 
 * the first decision at cm 0.5 runs boosted, the late one at cm 0.07 does not
-x1 enb vdd hp hn 0 en1 p1 n1 release_case
-x2 enb vdd lp ln vdd en2 p2 n2 release_case
+x1 enb vdd hp hn vdd en1 p1 n1 release_case
+x2 enb vdd lp ln 0 en2 p2 n2 release_case
 
 .control
 save en1 en2 p1 n1 p2 n2 vdd_src

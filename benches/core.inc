@@ -2,10 +2,10 @@
 
 * core
 .include cells/umbra_dac_loop.sp
-xcomparator topp topn cmp_en cmpp cmpn vdd 0 umbra_comparator
+xcomparator topp topn cmp_en boost cmpp cmpn vdd 0 umbra_comparator
 xreset cmpp cmpn startb finish trim0 trim1 trim2 trim3 trim4 nodea cmp_en valid validb cmppb cmpnb
 + vdd 0 umbra_reset_loop
-xloop clk valid validb cmppb cmpnb nodea track trackb startb finish
+xloop clk valid validb cmppb cmpnb nodea track trackb startb finish boost
 + botp1 botp2 botp3 botp4 botp5 botp6 botp7 botn1 botn2 botn3 botn4 botn5 botn6 botn7
 + d7 d6 d5 d4 d3 d2 d1 d0 eoc vref vdd 0 umbra_dac_loop
 

@@ -1,18 +1,20 @@
 * umbra_comparator: PMOS-input dynamic preamplifier with a boosted first decision, into a StrongArm latch
 
-.subckt umbra_comparator inp inn cmp_en boostb cmpp cmpn vdd vss
+.subckt umbra_comparator inp inn cmp_en boost cmpp cmpn vdd vss
 
-* enable and kick inverters
+* enable, kick and boost inverters
 xmi_n enb cmp_en vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmi_p enb cmp_en vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmk_n kick enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmk_p kick enb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmb_n boostb boost vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmb_p boostb boost vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * preamp tail
 * The long switch limits the pair's current, so at the low common mode of the
 * late decisions the pair keeps a small overdrive and its gain. The first
 * decision, at the input common mode, has too little Vsg for that current, so
-* the stack beside it (boostb low until the MSB is stored) adds a strong path.
+* the stack beside it (boost high until the MSB is stored) adds a strong path.
 * The tail floats in reset, and the kick pulls it down at reset and lifts it by
 * the same step at release, so it never passes the level it had before the reset.
 xmtail tail enb vdd vdd sg13_lv_pmos w=1.5u l=0.3u ad=0.51p as=0.51p pd=3.68u ps=3.68u

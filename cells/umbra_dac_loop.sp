@@ -1,5 +1,5 @@
 * umbra_dac_loop: eight bit slices and the control block
-.subckt umbra_dac_loop clk valid validb cmppb cmpnb nodea track trackb startb finish
+.subckt umbra_dac_loop clk valid validb cmppb cmpnb nodea track trackb startb finish p1
 + botp1 botp2 botp3 botp4 botp5 botp6 botp7 botn1 botn2 botn3 botn4 botn5 botn6 botn7
 + d7 d6 d5 d4 d3 d2 d1 d0 eoc vref vdd vss
 

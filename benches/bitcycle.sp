@@ -15,9 +15,12 @@ rref vref_s vref 10
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 10n 100n)
 rclk clk_src clk 50
 
-* fixed differential input on the comparator, through the array it normally sees
-vinp inp_s 0 {cm+vdiff/2}
-vinn inn_s 0 {cm-vdiff/2}
+* differential input on the comparator, through the array it normally sees
+* The inputs follow the common mode that monotonic switching gives the arrays,
+* so each decision is made at its own common mode with the same difference, and
+* the boost from slice 1 meets the first decision alone, as in a conversion.
+binp inp_s 0 v = {cm+vdiff/2} - (64*(2*{vref}-v(botp1)-v(botn1))+32*(2*{vref}-v(botp2)-v(botn2))+16*(2*{vref}-v(botp3)-v(botn3))+8*(2*{vref}-v(botp4)-v(botn4))+4*(2*{vref}-v(botp5)-v(botn5))+2*(2*{vref}-v(botp6)-v(botn6))+(2*{vref}-v(botp7)-v(botn7)))/256
+binn inn_s 0 v = {cm-vdiff/2} - (64*(2*{vref}-v(botp1)-v(botn1))+32*(2*{vref}-v(botp2)-v(botn2))+16*(2*{vref}-v(botp3)-v(botn3))+8*(2*{vref}-v(botp4)-v(botn4))+4*(2*{vref}-v(botp5)-v(botn5))+2*(2*{vref}-v(botp6)-v(botn6))+(2*{vref}-v(botp7)-v(botn7)))/256
 rinp inp_s topp 50
 rinn inn_s topn 50
 xarrayp topp vref vref vref vref vref vref vref umbra_dac

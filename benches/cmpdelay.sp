@@ -2,10 +2,12 @@ UMBRA comparator release-to-decision, reset time, energy, device voltages and in
 
 .param lsb={2*vref/256}
 .param cmhigh=0.5
-.param cmlow=0.057
+* The last decision sits 0.443 V below the first, where monotonic switching has
+* walked the common mode.
+.param cmlow={cmhigh-0.443}
 
 * one comparator with its DAC load, enable buffer and next stage
-.subckt delay_case clkb vdd vref biasp biasn cmp_en cmpp cmpn vcomp
+.subckt delay_case clkb vdd vref biasp biasn boost cmp_en cmpp cmpn vcomp
 xbufn cmp_en clkb 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xbufp cmp_en clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * cmp_en route to the comparator
@@ -20,7 +22,7 @@ rbiasn biasn topn 100k
 * own supply source, for the energy
 vcomp supply 0 {vdd}
 rcomp supply vcomp 0.5
-xdut topp topn cmp_en cmpp cmpn vcomp 0 umbra_comparator
+xdut topp topn cmp_en boost cmpp cmpn vcomp 0 umbra_comparator
 
 * decision-latch gates, pass-gate drains and wire
 cloadp cmpp 0 15f
@@ -48,10 +50,11 @@ vhn hn 0 {cmhigh-lsb/2}
 vlp lp 0 {cmlow+lsb/2}
 vln ln 0 {cmlow-lsb/2}
 
-x1 clkb vdd vref hp hn en1 p1 n1 vc1 delay_case
-x2 clkb vdd vref hn hp en2 p2 n2 vc2 delay_case
-x3 clkb vdd vref lp ln en3 p3 n3 vc3 delay_case
-x4 clkb vdd vref ln lp en4 p4 n4 vc4 delay_case
+* the first decision is boosted, the last is not
+x1 clkb vdd vref hp hn vdd en1 p1 n1 vc1 delay_case
+x2 clkb vdd vref hn hp vdd en2 p2 n2 vc2 delay_case
+x3 clkb vdd vref lp ln 0 en3 p3 n3 vc3 delay_case
+x4 clkb vdd vref ln lp 0 en4 p4 n4 vc4 delay_case
 
 * input capacitance, from AC at the held reset and compare states, no DAC
 vcinsup cin_supply 0 {vdd}
@@ -63,17 +66,17 @@ vcin1 cin1 0 dc {cmhigh} ac 1
 vcin2 cin2 0 dc {cmhigh} ac 1
 vcin3 cin3 0 dc {cmlow} ac 1
 vcin4 cin4 0 dc {cmlow} ac 1
-xcin1 cin1 cin_ref cin_low c1p c1n cin_supply 0 umbra_comparator
-xcin2 cin2 cin_ref cin_high c2p c2n cin_supply 0 umbra_comparator
-xcin3 cin3 cin_refl cin_low c3p c3n cin_supply 0 umbra_comparator
-xcin4 cin4 cin_refl cin_high c4p c4n cin_supply 0 umbra_comparator
+xcin1 cin1 cin_ref cin_low cin_high c1p c1n cin_supply 0 umbra_comparator
+xcin2 cin2 cin_ref cin_high cin_high c2p c2n cin_supply 0 umbra_comparator
+xcin3 cin3 cin_refl cin_low cin_low c3p c3n cin_supply 0 umbra_comparator
+xcin4 cin4 cin_refl cin_high cin_low c4p c4n cin_supply 0 umbra_comparator
 
 .control
 save en1 en2 en3 en4 p1 n1 p2 n2 p3 n3 p4 n4 vdd_src
 save x1.supply vc1 x2.supply vc2 x3.supply vc3 x4.supply vc4
 save vcin1#branch vcin2#branch vcin3#branch vcin4#branch
 foreach k 1 2 3 4
-  save x{$k}.topp x{$k}.topn x{$k}.xdut.enb x{$k}.xdut.kick x{$k}.xdut.release x{$k}.xdut.tail x{$k}.xdut.dp x{$k}.xdut.dn x{$k}.xdut.ltail x{$k}.xdut.xn x{$k}.xdut.xp
+  save x{$k}.topp x{$k}.topn x{$k}.xdut.enb x{$k}.xdut.kick x{$k}.xdut.boostb x{$k}.xdut.boost_tail x{$k}.xdut.tail x{$k}.xdut.dp x{$k}.xdut.dn x{$k}.xdut.xn x{$k}.xdut.xp
 end
 tran 2p 6n 0 5p
 let i1 = (v(x1.supply) - v(vc1)) / 0.5
@@ -144,13 +147,17 @@ foreach k 1 2 3 4
   let c_cmpn = v(n$k)
   let c_vdd = v(vc$k)
   let c_vss = 0 * c_vdd
+  let c_boost = c_vdd
+  if $k > 2
+    let c_boost = c_vss
+  end
   let c_enb = v(x{$k}.xdut.enb)
   let c_kick = v(x{$k}.xdut.kick)
-  let c_release = v(x{$k}.xdut.release)
+  let c_boostb = v(x{$k}.xdut.boostb)
+  let c_boost_tail = v(x{$k}.xdut.boost_tail)
   let c_tail = v(x{$k}.xdut.tail)
   let c_dp = v(x{$k}.xdut.dp)
   let c_dn = v(x{$k}.xdut.dn)
-  let c_ltail = v(x{$k}.xdut.ltail)
   let c_xn = v(x{$k}.xdut.xn)
   let c_xp = v(x{$k}.xdut.xp)
 
@@ -159,26 +166,25 @@ foreach k 1 2 3 4
   let stress_xmi_p = stress(c_enb, c_cmp_en, c_vdd)
   let stress_xmk_n = stress(c_kick, c_enb, c_vss)
   let stress_xmk_p = stress(c_kick, c_enb, c_vdd)
-  let stress_xmrel_n = stress(c_release, c_enb, c_vss)
-  let stress_xmrel_p = stress(c_release, c_enb, c_vdd)
-  let stress_xmpu = stress(c_tail, c_cmp_en, c_vdd)
+  let stress_xmb_n = stress(c_boostb, c_boost, c_vss)
+  let stress_xmb_p = stress(c_boostb, c_boost, c_vdd)
   let stress_xmtail = stress(c_tail, c_enb, c_vdd)
+  let stress_xmboost_e = stress(c_boost_tail, c_enb, c_vdd)
+  let stress_xmboost_b = stress(c_tail, c_boostb, c_boost_tail)
+  let stress_xck = stress(c_tail, c_tail, c_kick)
   let stress_xm1 = stress(c_dp, c_inp, c_tail)
   let stress_xm2 = stress(c_dn, c_inn, c_tail)
   let stress_xmr1 = stress(c_dp, c_enb, c_vss)
   let stress_xmr2 = stress(c_dn, c_enb, c_vss)
-  let stress_xm5 = stress(c_ltail, c_cmp_en, c_vss)
-  let stress_xm3 = stress(c_xn, c_dn, c_ltail)
-  let stress_xm4 = stress(c_xp, c_dp, c_ltail)
+  let stress_xm3 = stress(c_xn, c_dn, c_vss)
+  let stress_xm4 = stress(c_xp, c_dp, c_vss)
   let stress_xm6 = stress(c_cmpn, c_cmpp, c_xn)
   let stress_xm7 = stress(c_cmpp, c_cmpn, c_xp)
   let stress_xm8 = stress(c_cmpn, c_cmpp, c_vdd)
   let stress_xm9 = stress(c_cmpp, c_cmpn, c_vdd)
   let stress_xm10 = stress(c_cmpn, c_cmp_en, c_vdd)
   let stress_xm11 = stress(c_cmpp, c_cmp_en, c_vdd)
-  let stress_xm12 = stress(c_xn, c_release, c_vdd)
-  let stress_xm13 = stress(c_xp, c_release, c_vdd)
-  foreach device xmi_n xmi_p xmk_n xmk_p xmrel_n xmrel_p xmpu xmtail xm1 xm2 xmr1 xmr2 xm5 xm3 xm4 xm6 xm7 xm8 xm9 xm10 xm11 xm12 xm13
+  foreach device xmi_n xmi_p xmk_n xmk_p xmb_n xmb_p xmtail xmboost_e xmboost_b xck xm1 xm2 xmr1 xmr2 xm3 xm4 xm6 xm7 xm8 xm9 xm10 xm11
     if stress_$device > worst
       let worst = stress_$device
       set worst_device = $device
@@ -195,7 +201,7 @@ let c_cmp_en = v(en$worst_case)
 let above = vecmax(c_cmp_en - c_vdd) * 1000
 let below = vecmin(c_cmp_en) * 1000
 echo excursion cmp_en above vdd $&above below vss $&below
-foreach node enb kick release tail dp dn ltail xn xp
+foreach node enb kick boostb boost_tail tail dp dn xn xp
   let c_node = v(x{$worst_case}.xdut.$node)
   let above = vecmax(c_node - c_vdd) * 1000
   let below = vecmin(c_node) * 1000

@@ -24,7 +24,7 @@ UMBRA comparator input-referred noise, from the preamp at its integration bias
 .csparam cmlow_row={cmlow}
 
 * one comparator with its DAC load and enable buffer, as in the cmpdelay bench
-.subckt release_case clkb vdd vref biasp biasn cmp_en cmpp cmpn
+.subckt release_case clkb vdd vref biasp biasn boost cmp_en cmpp cmpn
 xbufn cmp_en clkb 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xbufp cmp_en clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 cwire_en cmp_en 0 3f
@@ -32,7 +32,7 @@ xdacp topp vref vref vref vref vref vref vref umbra_dac
 xdacn topn vref vref vref vref vref vref vref umbra_dac
 rbiasp biasp topp 100k
 rbiasn biasn topn 100k
-xdut topp topn cmp_en cmpp cmpn vdd 0 umbra_comparator
+xdut topp topn cmp_en boost cmpp cmpn vdd 0 umbra_comparator
 cloadp cmpp 0 15f
 cloadn cmpn 0 15f
 .ends release_case
@@ -50,8 +50,8 @@ vhp hp 0 {cmhigh+lsb/2}
 vhn hn 0 {cmhigh-lsb/2}
 vlp lp 0 {cmlow+lsb/2}
 vln ln 0 {cmlow-lsb/2}
-xhigh clkb vdd vref hp hn enh ph nh release_case
-xlow clkb vdd vref lp ln enl pl nl release_case
+xhigh clkb vdd vref hp hn vdd enh ph nh release_case
+xlow clkb vdd vref lp ln 0 enl pl nl release_case
 
 * Noise copies, held in the compare state. Inductors pin tail, dp and dn at DC to the
 * values seen in mid-integration and leave them free at the noise frequencies. The
@@ -64,8 +64,8 @@ enhn nhinn nhcm diff 0 -0.5
 enlp nlinp nlcm diff 0 0.5
 enln nlinn nlcm diff 0 -0.5
 vnsup nvdd 0 {noisesupply}
-xnh nhinp nhinn nvdd nhp nhn nvdd 0 umbra_comparator
-xnl nlinp nlinn nvdd nlp nln nvdd 0 umbra_comparator
+xnh nhinp nhinn nvdd nvdd nhp nhn nvdd 0 umbra_comparator
+xnl nlinp nlinn nvdd 0 nlp nln nvdd 0 umbra_comparator
 cnhp nhp 0 15f
 cnhn nhn 0 15f
 cnlp nlp 0 15f

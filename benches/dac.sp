@@ -16,7 +16,7 @@ xarrayp topp vref vref vref vref vref vref vref umbra_dac
 xarrayn topn vref vref vref vref vref vref vref umbra_dac
 xsamplep vinp topp vinn clk clkb vdd 0 umbra_sampler
 xsamplen vinn topn vinp clk clkb vdd 0 umbra_sampler
-xcomparator topp topn cmp_en cmpp cmpn vdd 0 umbra_comparator
+xcomparator topp topn cmp_en vdd cmpp cmpn vdd 0 umbra_comparator
 cwiretp topp 0 6f
 cwiretn topn 0 6f
 
@@ -51,7 +51,7 @@ xweightp wtopp wbotp1 wbotp2 wbotp3 wbotp4 wbotp5 wbotp6 wbotp7 umbra_dac
 xweightn wtopn wbotn1 wbotn2 wbotn3 wbotn4 wbotn5 wbotn6 wbotn7 umbra_dac
 xwsamplep vinp wtopp vinn clk clkb vdd 0 umbra_sampler
 xwsamplen vinn wtopn vinp clk clkb vdd 0 umbra_sampler
-xwcomparator wtopp wtopn cmp_en wcmpp wcmpn vdd 0 umbra_comparator
+xwcomparator wtopp wtopn cmp_en vdd wcmpp wcmpn vdd 0 umbra_comparator
 cwirewp wtopp 0 6f
 cwirewn wtopn 0 6f
 

@@ -27,7 +27,12 @@ rbiasn biasn topn 100k
 xdacp topp vref vref vref vref vref vref vref umbra_dac
 xdacn topn vref vref vref vref vref vref vref umbra_dac
 
-xdut topp topn cmp_en cmpp cmpn vdd 0 umbra_comparator
+* The first decision, at the input common mode, is made with the boost on, and
+* the late ones near cm 0.057 without it, as slice 1 drives it in the macro.
+.param boosted={level > 0.3 ? 1 : 0}
+vboost boost 0 {boosted*vdd}
+
+xdut topp topn cmp_en boost cmpp cmpn vdd 0 umbra_comparator
 
 * decision-latch gates, pass-gate drains and wire
 cloadp cmpp 0 15f

@@ -18,22 +18,21 @@ xmb_p boostb boost vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u 
 * The tail floats in reset, and the kick pulls it down at reset and lifts it by
 * the same step at release, so it never passes the level it had before the reset.
 xmtail tail enb vdd vdd sg13_lv_pmos w=1.5u l=0.3u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xmboost_e tail enb boost vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xmboost_b boost boostb vdd vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xmboost_e boost_tail enb vdd vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xmboost_b tail boostb boost_tail vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xck tail kick cap_cmim w=2.5u l=2.5u
 
 * input pair and reset
 * Wells on vdd, so the body effect raises |Vth| at the low common mode and keeps
 * the pair saturated while dp and dn rise through the latch inputs' threshold.
-xm1 dp inp tail vdd sg13_lv_pmos w=12u l=0.4u ad=4.08p as=4.08p pd=24.68u ps=24.68u
-xm2 dn inn tail vdd sg13_lv_pmos w=12u l=0.4u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xm1 dp inp tail vdd sg13_lv_pmos w=14u l=0.4u ad=4.76p as=4.76p pd=28.68u ps=28.68u
+xm2 dn inn tail vdd sg13_lv_pmos w=14u l=0.4u ad=4.76p as=4.76p pd=28.68u ps=28.68u
 xmr1 dp enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmr2 dn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* latch tail and inputs
-xm5 ltail cmp_en vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xm3 xn dn ltail vss sg13_lv_nmos w=4u l=0.3u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xm4 xp dp ltail vss sg13_lv_nmos w=4u l=0.3u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* latch inputs
+xm3 xn dn vss vss sg13_lv_nmos w=4u l=0.3u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm4 xp dp vss vss sg13_lv_nmos w=4u l=0.3u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * cross-coupled pairs
 * The NMOS pair is 0.6 um2 a device, because at minimum size it set the largest

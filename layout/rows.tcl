@@ -2,6 +2,8 @@
 # tracks over an NMOS row, with vdd and vss rails on the well and substrate taps.
 # A cell script sets cell, ports, over_p, tracks, row_p, rail_p, rail_n_gap,
 # track_top and track_pitch, then sources this file from the project's root.
+# Terminals on the nets it lists in local are only recorded in pins, for the
+# cell script to wire, and port_at can place a port anywhere.
 
 set row_n [expr {$track_top - $track_pitch * ([llength $tracks] - 1) - 0.75}]
 set rail_n [expr {$row_n - $rail_n_gap}]
@@ -9,6 +11,7 @@ set cursor(p) 0.0
 set cursor(n) 0.0
 set mirror 0
 set devices {}
+if {![info exists local]} {set local {}}
 
 set out build/layout/$cell
 file mkdir $out
@@ -48,13 +51,23 @@ proc track_y {net} {
 # PMOS terminals come down to their track on Metal2 and NMOS terminals come up on
 # Metal4, so straps from the two rows can share an x without meeting.
 
+# Terminal of a local net: its place and device, kept for the cell script
+proc keep {x y net} {
+    if {$net ni $::local} {return 0}
+    lappend ::pins($net) [list $x $y $::device]
+    return 1
+}
+
 # PMOS terminal: Metal2 strap down to the track, or Metal1 up to the vdd rail
-proc drop_p {x y net} {
+proc drop_p {x y net {ty ""}} {
     if {$net eq "vdd"} {
         rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $::rail_p
         return
     }
-    set ty [track_y $net]
+    if {$ty eq ""} {
+        if {[keep $x $y $net]} {return}
+        set ty [track_y $net]
+    }
     set bottom [expr {min($y, $ty) - 0.15}]
     rect metal2 [expr {$x - 0.11}] $bottom [expr {$x + 0.11}] [expr {max($y, $ty, $bottom + 0.51) + 0.15}]
     cut via1 $x $y
@@ -63,12 +76,15 @@ proc drop_p {x y net} {
 }
 
 # NMOS terminal: stacked vias and a Metal4 strap up to the track, or Metal1 down to vss
-proc drop_n {x y net} {
+proc drop_n {x y net {ty ""}} {
     if {$net eq "vss"} {
         rect metal1 [expr {$x - 0.13}] $::rail_n [expr {$x + 0.13}] $y
         return
     }
-    set ty [track_y $net]
+    if {$ty eq ""} {
+        if {[keep $x $y $net]} {return}
+        set ty [track_y $net]
+    }
     rect metal2 [expr {$x - 0.13}] [expr {$y - 0.45}] [expr {$x + 0.13}] [expr {$y + 0.15}]
     rect metal3 [expr {$x - 0.13}] [expr {$y - 0.45}] [expr {$x + 0.13}] [expr {$y + 0.15}]
     rect metal4 [expr {$x - 0.11}] [expr {min($y, $ty) - 0.15}] [expr {$x + 0.11}] [expr {max($y, $ty) + 0.15}]
@@ -109,6 +125,7 @@ proc mos {name kind w l nf drain gate source} {
         set pad [expr {$::row_n - 0.05}]
     }
     lappend ::devices $dev
+    set ::device $name
     box values 0 0 0 0
     getcell $dev child 0 0 parent [um [expr {$x0 + $nf * $pitch / 2}]] [um $oy]
     identify $name
@@ -184,7 +201,7 @@ proc draw_tracks {} {
 
 # Wells, taps, rails and port labels, then the cell's .mag and GDS.
 proc finish_cell {} {
-    global cell ports devices row_p rail_p rail_n cursor left
+    global cell ports devices row_p rail_p rail_n cursor left port_at
     # NWell with its tap and vdd rail
     set right [expr {max($cursor(p), $cursor(n))}]
     rect nwell -1.0 [expr {$row_p - 0.4}] $right [expr {$rail_p + 0.6}]
@@ -202,12 +219,17 @@ proc finish_cell {} {
     set left(vss) -0.57
     set index 1
     foreach net $ports {
-        switch $net {
-            vdd {set y $rail_p; set layer metal1}
-            vss {set y $rail_n; set layer metal1}
-            default {set y [track_y $net]; set layer metal3}
+        if {[info exists port_at($net)]} {
+            lassign $port_at($net) x y layer
+        } else {
+            set x $left($net)
+            switch $net {
+                vdd {set y $rail_p; set layer metal1}
+                vss {set y $rail_n; set layer metal1}
+                default {set y [track_y $net]; set layer metal3}
+            }
         }
-        box values [um $left($net)] [um $y] [um $left($net)] [um $y]
+        box values [um $x] [um $y] [um $x] [um $y]
         label $net c $layer
         port make $index
         incr index

@@ -33,6 +33,9 @@ set kick_cap 2.5
 # offset of the tail stacks from the axis
 set kick_side 2.5
 
+# clearance of the middle devices from the axis, where cmpn and cmpp cross
+set crossing 1.5
+
 # The input devices have 3 um fingers, so the PMOS row is 3.6 um tall.
 set row_p 0.0
 set rail_p 3.6
@@ -43,12 +46,13 @@ set track_pitch 0.44
 # Tracks over the PMOS row, top to bottom. tail runs on the top one, drawn here.
 set over_p {{} {} {} boost {} boostb {}}
 
-# Channel tracks, top to bottom. cmpn and cmpp share the two middle tracks and
-# change places at the axis, so each is drawn as the mirror image of the other,
-# with an empty track between them and the swinging nets.
+# Channel tracks, top to bottom. cmpn and cmpp share the fourth and sixth tracks
+# and change places at the axis, so each is drawn as the mirror image of the
+# other, with empty tracks between them and around them.
 set tracks {
     {kick}
     {cmp_en}
+    {}
     {}
     {}
     {}
@@ -60,7 +64,7 @@ source layout/rows.tcl
 
 set tail_y [expr {$row_p - 0.2 + $track_pitch * 6}]
 set upper_y [expr {$track_top - $track_pitch * 3}]
-set lower_y [expr {$track_top - $track_pitch * 4}]
+set lower_y [expr {$track_top - $track_pitch * 5}]
 
 proc span {name} {
     lassign [size_of $name] w l nf
@@ -120,7 +124,7 @@ pair n {xmi_na enb cmp_en vss} {xmi_nb enb cmp_en vss}
 pair n {xmk_na kick enb vss} {xmk_nb kick enb vss}
 
 # right half
-set axis [expr {max($cursor(p), $cursor(n)) + 0.5}]
+set axis [expr {max($cursor(p), $cursor(n)) + $crossing}]
 place_mirrored $axis
 set cursor(p) [expr {2 * $axis + 1.0}]
 set cursor(n) $cursor(p)

@@ -28,10 +28,12 @@ array set size {
     xmboost_e {10   0.13 2}
     xmboost_b {10   0.13 2}
 }
+
+# kick capacitor xck, a square cap_cmim
 set kick_cap 2.5
 
 # offset of the tail stacks from the axis
-set kick_side 2.5
+set tail_side 2.5
 
 # clearance of the middle devices from the axis, where cmpn and cmpp cross
 set crossing 1.5
@@ -191,7 +193,7 @@ foreach pin $pins(tail) {
     drop_p $x $y tail $tail_y
     lappend xs $x
 }
-lappend xs [expr {$axis - $kick_side}] [expr {$axis + $kick_side}]
+lappend xs [expr {$axis - $tail_side}] [expr {$axis + $tail_side}]
 set xs [lsort -real $xs]
 rect metal3 [expr {[lindex $xs 0] - 0.15}] [expr {$tail_y - 0.11}] [expr {[lindex $xs end] + 0.15}] [expr {$tail_y + 0.11}]
 
@@ -200,15 +202,13 @@ rect metal3 [expr {[lindex $xs 0] - 0.15}] [expr {$tail_y - 0.11}] [expr {[linde
 # steps down on Metal4 and cmpp up on Metal2.
 set step 0.4
 foreach net {cmpn cmpp} {
-    set found [terminals $net]
-    foreach key {ps pg ns ng} {
-        set ty [expr {$key in {pg ng} ? $lower_y : $upper_y}]
-        foreach x [dict get $found $key] {
-            if {$key in {ps pg}} {drop_p $x [expr {$key eq "ps" ? $row_p + 0.2 : $row_p - 0.22}] $net $ty} \
-                else {drop_n $x [expr {$key eq "ns" ? $row_n - 0.2 : $row_n + 0.22}] $net $ty}
-            if {$x < $axis} {lappend ends($net,left) $x} else {lappend ends($net,right) $x}
-            set level($net,[expr {$x < $axis ? "left" : "right"}]) $ty
-        }
+    foreach pin $pins($net) {
+        lassign $pin x y
+        set ty [expr {$y < $row_p && $y > $row_n ? $lower_y : $upper_y}]
+        if {$y > $row_n + 1} {drop_p $x $y $net $ty} else {drop_n $x $y $net $ty}
+        set side [expr {$x < $axis ? "left" : "right"}]
+        lappend ends($net,$side) $x
+        set level($net,$side) $ty
     }
 }
 foreach net {cmpn cmpp} {
@@ -256,9 +256,9 @@ foreach side {-1 1} x [list [lindex $xs 0] [lindex $xs end]] {
     getcell $stack5 child 0 0 parent [um $x] [um $kick_y]
     rect metal5 [expr {$x + $side * 0.145}] [expr {$kick_y - 0.1}] [expr {$axis + $side * ($plate - 0.1)}] [expr {$kick_y + 0.1}]
     box values 0 0 0 0
-    getcell $stack6 child 0 0 parent [um [expr {$axis + $side * $kick_side}]] [um $tail_y]
+    getcell $stack6 child 0 0 parent [um [expr {$axis + $side * $tail_side}]] [um $tail_y]
 }
-rect metal6 [expr {$axis - $kick_side - 0.82}] $cap_y [expr {$axis + $kick_side + 0.82}] [expr {$tail_y + 0.82}]
+rect metal6 [expr {$axis - $tail_side - 0.82}] $cap_y [expr {$axis + $tail_side + 0.82}] [expr {$tail_y + 0.82}]
 
 draw_tracks
 

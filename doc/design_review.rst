@@ -128,3 +128,58 @@ The landed circuit was read cell by cell and its benches were rerun. Each case b
      - moderate
      - The inner resets of the latch are driven by a weak inverter of enb, so they hold xn and xp until dp and dn have passed the latch inputs' threshold. Open at ff_hot, where the supply equals the 1.32 V limit and the edges' own overshoot leaves no room.
      - Row comparator_voltage (cmpdelay bench, largest |Vgs|, |Vgd| or |Vds| of any comparator device).
+
+Review of the drawn core, model and datasheet
+---------------------------------------------
+
+The landed converter was read again as a whole, with short runs for each case. D1 to D5 concern the comparator, D6 and D7 the control.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The whole-macro rows ran on the comparator's schematic. With its drawing in place, dp and dn carried 14 to 15 fF of wiring and the bit cycle at ss_cold reached 3.92 ns.
+     - serious
+     - The comparator was rebuilt (D2) and is being drawn again with dp and dn on local straps. Open: the drawing of the rebuilt comparator is not finished, so the macro still simulates its schematic.
+     - Every whole-macro row once the comparator's layout key is in the configuration. Rows bit_cycle, reset_window and trim_eoc on the bitcycle and trim testbenches, whose inputs now follow the arrays' common-mode walk, so the boost reaches the first decision alone as in a conversion.
+   * - D2
+     - The tail followed the common mode, so at cm 0.057 the pair left saturation before the latch regenerated, its gain fell to 1.8 at ff_hot and the offset reached 6.82 mV.
+     - serious
+     - A long, weak tail switch keeps the pair's overdrive small at every decision, and a boost stack enabled by slice 1 adds the current that the first decision needs at the input common mode. The cross-coupled NMOS and the latch inputs are sized for mismatch.
+     - Row offset at cm 0.5 and 0.057 V (30 samples), rows offset_shift_mean and offset_shift_sigma on the same runs, `make offset-mc` (200 samples at ff_hot and tt, outside CI).
+   * - D3
+     - The first decision at cm 0.55 V took 0.965 ns at ss_cold and at 0.6 V none came within 1.3 ns, while no input common-mode window was stated.
+     - serious
+     - The datasheet states a window of 0.45 to 0.55 V. Open at ss_cold at its top end, where the pair has 63 mV of overdrive (1.09 ns).
+     - Row comparator_delay with the first decision at 0.45, 0.5 and 0.55 V and the last 0.443 V lower, at every corner.
+   * - D4
+     - With no mismatch, code 128 was 0.74 LSB wide at ff_hot, because the nominal offset moved along the common-mode walk.
+     - serious
+     - The same fix as D2, which keeps the pair's gain in front of the latch similar at both ends of the walk.
+     - Row code128_width (meta testbench, 127|128 and 128|129 thresholds, within 0.25 LSB of 1 LSB at every corner).
+   * - D5
+     - The tail pull-up, the input pair and the preamp resets conducted through every reset and between conversions (34 uA at tt).
+     - moderate
+     - The tail floats in reset and is pulled down by the kick, so the pair is off, and no comparator device conducts in reset.
+     - Row idle_current (ramp testbench, at most 5 uA at every corner) and row power.
+   * - D6
+     - The macro converts only while clk is low, so it needs a clock 25% high.
+     - moderate
+     - Not built yet: a control whose window does not depend on the duty cycle.
+     - Open, listed in signoff/pending.
+   * - D7
+     - The first conversion after power-up returns a wrong code with a normal eoc.
+     - moderate
+     - Not built yet: no eoc before the bootstrap capacitors are charged, or a right first code.
+     - Open, listed in signoff/pending (row powerup_valid is met as it reads today).
+   * - minor
+     - The top_parasitic row's text gave 20 fF units where the unit is 24.6 fF at tt, and the comparator's comment credited the latch inputs with the offset that the cross-coupled pair set.
+     - minor
+     - Both texts were mended. A row on the sampler's boosted devices alone is not built yet.
+     - Row top_parasitic; cells/umbra_comparator.sp.

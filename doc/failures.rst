@@ -81,7 +81,7 @@ Slow release at ss_cold
 Slow reset
    The outputs took 0.215 ns to reset at tt with 1 um reset devices. 2 um devices give 0.139 ns.
 
-Offset at low common mode (open)
+Offset at low common mode
    The offset sigma must stay under the specification's 5 mV at cm 0.5 and at cm 0.057, where the last decision sits. The PMOS pair stays saturated only while its drains are below about cm + |Vthp|, and the NMOS latch inputs need dp and dn near their threshold before they conduct, so at cm 0.057 the preamp's gain at the moment the latch acts is small. A current-starved pair keeps its gain there, but at ss_cold and cm 0.5 the pair needs about 0.55 V of Vsg at 20 uA, so the tail must sit within about 60 mV of vdd, and only a wide switch gets it there. The same switch then passes several times more current at cm 0.057, which pushes the pair towards triode and low gm/Id. Four recorded attempts:
 
    1. First cut, and narrower or current-limited preamp tails, smaller cross-coupled devices and no inner-node resets: the latch input's share of the offset stayed at 0.6 to 0.8 of its own mismatch at cm 0.07 (13.5 mV at tt), and the slower variants missed the 0.75 ns release-to-decision target at ss_cold.
@@ -89,9 +89,16 @@ Offset at low common mode (open)
    3. A kicked preamp tail: in reset a weak pull-up held the tail one pair Vsg above the input common mode, and at release a 38 fF cap_cmim lifted it by a fixed step. This gave 5.10 mV at tt at cm 0.057 and 6.20 mV at ff_hot at cm 0.07, but the pull-up drew 34 uW through the whole reset, added 7 fF of reset-state input capacitance, and the kick took the tail 56 mV above vdd at tt and 129 mV at ss_cold.
    4. No static path and no kick: the tail floats in reset and the pair drains it to near its own threshold, and the latch has no clocked tail, so dp and dn time it. With a 1 um / 0.3 um tail switch the offset was 2.3 mV at cm 0.5 and 2.3 to 2.5 mV at cm 0.057 at tt (16 samples), but ss_cold at cm 0.5 did not decide within 1.3 ns. A 38 fF kick on the floating tail did not help, because the kick pulls the tail down by the same step at every reset, so in a running loop it gives no net charge. A 3.6 um / 0.13 um switch meets 0.73 ns at ss_cold, but the offset at cm 0.057 rises to 5.63 mV at tt, 4.24 mV at ss_cold and 8.53 mV at ff_hot (2.61, 1.85 and 4.26 mV at cm 0.5, 30 samples each). It also returns code 63 for the mid-code input of code 64 at ss_cold, so it is not used.
 
-   The third design stays in use, because the fourth breaks the MSB check and raises the offset at cm 0.057. The third design's figures at cm 0.057 in the present offset bench are not yet run at 30 samples. In the fourth design the pair's own mismatch is the largest term. A bench with mismatch on the pair alone gives most of the total, because the 2 nm length mismatch of a 0.3 um device is divided by a low gm/Id once the current is high. A tail current that stays nearly constant over the common mode, with its headroom at ss_cold, is the open problem.
+   The third design was kept until the rebuild below, because the fourth breaks the MSB check and raises the offset at cm 0.057. The third design's figures at cm 0.057 in the present offset bench are not yet run at 30 samples. In the fourth design the pair's own mismatch is the largest term. A bench with mismatch on the pair alone gives most of the total, because the 2 nm length mismatch of a 0.3 um device is divided by a low gm/Id once the current is high. A tail current that stays nearly constant over the common mode, with its headroom at ss_cold, is the open problem.
 
-Kick above vdd at release (open)
+   The third design reached 6.82 mV at ff_hot and cm 0.057 with the 30 locked samples (4.24 mV at cm 0.5), and its shift between the two common modes had a sigma of 2.17 to 2.79 mV. Split by device group at ff_hot and cm 0.057, the cross-coupled NMOS pair gave 4.05 mV, the input pair's length mismatch 3.13 mV and the latch inputs 2.31 and 1.87 mV, while the preamp's gain in front of the latch fell from 3.9 at cm 0.5 to 1.8 at cm 0.057. Its tail pull-up also drew 32.5 uA between conversions. The comparator was rebuilt, and these are the attempts on the rebuilt preamp, with the offsets at ff_hot (30 samples, cm 0.5 and 0.057, schematic) and the cmp_release time at ss_cold:
+
+   1. The kick and the pull-up removed, with an enb-gated tail switch alone and the cross-coupled NMOS at 4 um / 0.26 um: a 2 um switch gave 3.25 and 5.61 mV and 1.13 ns, a 4 um switch 3.81 and 7.75 mV and 0.93 ns. The offset at cm 0.057 follows the switch's strength, because at ff_hot the pair then has about 0.9 V of overdrive, dp and dn rise to 0.74 V within 80 ps, and the latch decides on 8 mV of difference for a 7 mV input.
+   2. A well below vdd for the pair, as a forward body bias at the first decision. With the well held 0.3 V below vdd by an ideal source (a test only), ss_cold at cm 0.55 went from 1.17 to 0.74 ns, but with a 2 um switch the offset at cm 0.057 rose to 7.62 mV, because the well lost the reverse bias that keeps the pair saturated at the low common mode. Sharing the well's charge onto a 3.6 um cap_cmim at release took the well down by only 0.25 V in 300 ps and coupled dp and dn 88 mV below ground through the pair's drain junctions. Not kept.
+   3. A weak 1 um / 0.3 um tail switch with that well bias held the pair's overdrive down at every common mode: 2.13 and 2.88 mV with a shift sigma of 0.92 mV, but 1.33 ns at ss_cold, where the pair has only about 0.1 V of overdrive at cm 0.5 and the weak switch drops another 0.12 V.
+   4. In use: a 1.5 um / 0.3 um tail switch for every decision, and a stack of two 10 um devices beside it that only the first decision gets. The stack is enabled by slice 1's shift output p1, which is high from track until the MSB is stored, through an inverter inside the comparator. The tail floats in reset with a 2.5 um kick capacitor, the latch inputs go straight to vss and xn and xp have no reset of their own. The latch devices are sized for mismatch (latch inputs 4 um / 0.3 um, cross-coupled NMOS 3 um / 0.2 um) and the pair is 14 um / 0.4 um. This gives 3.38 and 2.77 mV with a shift sigma of 1.23 mV at ff_hot, and 0.73 ns with the first decision at cm 0.5 at ss_cold on the cmpdelay testbench.
+
+Kick above vdd at release
    The xn and xp resets turned off with cmp_en, one inverter ahead of the preamp, so xn and xp floated at vdd while dp and dn rose by about 0.4 V in 40 ps. The latch inputs stay off until dp and dn pass their threshold, and their gate-drain capacitance lifted xn and xp by about 0.22 V (1.40 V across xm4 at tt, 1.47 V at ff_hot, 1.31 V at ss_cold). At reset the same resets pulled xn and xp up before dp and dn had fallen, which lifted dp and dn up to 0.1 V above vdd. The cmpdelay testbench now prints each internal node's excursion past the rails in the worst case, which is how the two events were told apart. Attempts:
 
    1. Resets on kick instead of cmp_en: dp and dn no longer rise above vdd at reset, but kick is the very edge that lifts the tail, so xn and xp still reach 0.22 V above vdd (1.39 V at tt, 1.47 V at ff_hot) and the reset time grows from 0.15 to 0.21 ns at tt.
@@ -101,8 +108,17 @@ Kick above vdd at release (open)
 
    At ff_hot the design reaches 1.40 V. The largest figure is now on xmrel_n, because its output (release) rises 78 mV above vdd through its own gate-drain capacitance and through xm12 and xm13 from xn. xn and xp still rise 74 mV above vdd, since the release node at ff_hot is too fast to hold them through the whole rise of dp and dn. Once the release node is held, what is left comes from the enable edges: dp and dn dip 45 to 48 mV below ground when enb turns xmr1 and xmr2 off, which puts about 1.37 V from gate to drain across xm3 and xm4, and the outputs rise 61 mV above vdd through xm10 and xm11 as cmp_en rises (cmp_en itself overshoots 22 mV).
 
+   The rebuilt comparator has neither the release inverter nor the inner resets. Its kick lifts the floating tail at release by the step it took away at reset, so in a running loop the tail returns at most to the level it had before the reset, and the boost stack has its enb-gated device on the vdd side, so the enb edges reach only the stack's middle node and not the floating tail. With the enb-gated device on the tail side, the tail rose 80 mV above vdd at ff_hot as enb rose.
+
 Dip of dp and dn below ground
    In the fourth offset attempt, with a clocked latch tail, the tail node floated to about 0.2 V in reset and, once the tail device turned on, pulled dp and dn to -0.1 V through the latch inputs' gate-source capacitance. Taking the latch inputs straight to vss removed that, and the charge from 1 um dp and dn resets still took them to about -0.05 V at release.
+   In the rebuilt comparator the latch inputs first kept a tail device on cmp_en. At ff_hot its node rose towards vdd in reset and fell at release, which pulled dp and dn 172 mV below ground through the latch inputs' gates. The latch inputs again go straight to vss.
+
+Dip of dp and dn at release (open)
+   With the latch tail gone, dp and dn still dip 155 mV below ground at ff_hot as enb falls, from the channel charge of their 0.5 um reset devices on the small dp and dn nodes, while the enb and cmp_en edges overshoot vdd by 25 to 28 mV and the outputs by 63 mV through the output resets. The largest device voltage is 1.37 V at ff_hot (cmpdelay testbench), against 1.32 V. Not yet attempted on this design.
+
+Comparator slow at the top of the common-mode window (open)
+   With the first decision at cm 0.55 V the rebuilt comparator takes 1.09 ns at ss_cold (0.73 ns at cm 0.5 V, 0.59 ns at 0.45 V), against 0.75 ns. At 1.08 V and -40 C the pair's |Vth| is 0.47 V at 0.3 um and 0.45 V at 0.5 um (constant-current threshold at 100 nA times W/L), so at cm 0.55 V it has 63 mV of overdrive with its tail at vdd. A 20 um boost stack in place of 10 um left the bit cycle at ss_cold unchanged (3.26 ns), a 20 um pair was slower than a 10 um one (1.96 against 1.28 ns, more drain capacitance on dp and dn), and a larger Vsg needs a node above vdd, which the design must not have. The well bias of attempt 2 above would bring it to about 0.74 ns and is the next thing to try with a well drive that keeps dp and dn above ground.
 
 Edge overshoot at ff_hot (open)
    At ff_hot, vdd is 1.32 V, the same as the device voltage limit, so any overshoot past a rail fails comparator_voltage. In the fourth offset attempt, cmp_en from the enable buffer reached 1.345 V and enb 1.359 V at release, through the gate-drain capacitance of the driving inverters, which gave 1.357 V on its enable inverter. The same overshoot comes from the reset loop's cmp_en buffer in the macro.

@@ -1,19 +1,18 @@
 # umbra_comparator: PMOS row over a short channel over an NMOS row, mirrored about the middle
 
 set cell umbra_comparator
-set ports {inp inn cmp_en boostb cmpp cmpn vdd vss}
+set ports {inp inn cmp_en boost cmpp cmpn vdd vss}
 
 # device sizes from the netlist: width and length in um, fingers of each drawn device
 # The shared devices of the middle are drawn as two mirrored halves, each of half
 # the width, so that no latch net sees them from one side only.
 array set size {
-    xm1       {12   0.4  4}
-    xm2       {12   0.4  4}
+    xm1       {14   0.4  4}
+    xm2       {14   0.4  4}
     xm3       {4    0.3  2}
     xm4       {4    0.3  2}
     xmr1      {0.5  0.13 1}
     xmr2      {0.5  0.13 1}
-    xm5       {4    0.13 1}
     xm6       {3    0.2  2}
     xm7       {3    0.2  2}
     xm8       {2    0.13 1}
@@ -24,6 +23,8 @@ array set size {
     xmi_n     {2    0.13 1}
     xmk_p     {2    0.13 1}
     xmk_n     {1    0.13 1}
+    xmb_p     {2    0.13 1}
+    xmb_n     {1    0.13 1}
     xmtail    {1.5  0.3  1}
     xmboost_e {10   0.13 2}
     xmboost_b {10   0.13 2}
@@ -38,15 +39,15 @@ set tail_side 2.5
 # clearance of the middle devices from the axis, where cmpn and cmpp cross
 set crossing 1.5
 
-# The input devices have 3 um fingers, so the PMOS row is 3.6 um tall.
+# The input devices have 3.5 um fingers, so the PMOS row is 4.1 um tall.
 set row_p 0.0
-set rail_p 3.6
+set rail_p 4.1
 set rail_n_gap 2.6
 set track_top -0.7
 set track_pitch 0.44
 
 # Tracks over the PMOS row, top to bottom. tail runs on the top one, drawn here.
-set over_p {{} {} {} boost {} boostb {}}
+set over_p {{} {} boost boost_tail {} boostb {}}
 
 # Channel tracks, top to bottom. cmpn and cmpp share the fourth and sixth tracks
 # and change places at the axis, so each is drawn as the mirror image of the
@@ -61,7 +62,7 @@ set tracks {
     {}
     {enb}
 }
-set local {dp dn xp xn cmpp cmpn inp inn tail ltail}
+set local {dp dn xp xn cmpp cmpn inp inn tail}
 source layout/rows.tcl
 
 set tail_y [expr {$row_p - 0.2 + $track_pitch * 6}]
@@ -104,7 +105,7 @@ pair p {xm2 tail inn dn} {xm1 tail inp dp}
 lassign $size(xm2) w l nf
 lassign $size(xm3) w3 l3 nf3
 set cursor(n) [expr {($nf - 1) * ($l + 0.38) - $nf3 * ($l3 + 0.38) - 0.51}]
-pair n {xm3 xn dn ltail} {xm4 xp dp ltail}
+pair n {xm3 xn dn vss} {xm4 xp dp vss}
 pair n {xmr2 dn enb vss} {xmr1 dp enb vss}
 
 # cross-coupled pairs and output resets
@@ -113,15 +114,16 @@ pair p {xm8 cmpn cmpp vdd} {xm9 cmpp cmpn vdd}
 pair p {xm10 cmpn cmp_en vdd} {xm11 cmpp cmp_en vdd}
 pair n {xm6 xn cmpp cmpn} {xm7 xp cmpn cmpp}
 
-# enable and kick inverters, tail switch and boost stack, halves of each
+# enable, boost and kick inverters, boost stack and tail switch, halves of each
 group
 pair p {xmi_pa enb cmp_en vdd} {xmi_pb enb cmp_en vdd}
+pair p {xmb_pa boostb boost vdd} {xmb_pb boostb boost vdd}
+pair p {xmboost_ea boost_tail enb vdd} {xmboost_eb boost_tail enb vdd}
+pair p {xmboost_ba tail boostb boost_tail} {xmboost_bb tail boostb boost_tail}
 pair p {xmtaila tail enb vdd} {xmtailb tail enb vdd}
-pair p {xmboost_ea tail enb boost} {xmboost_eb tail enb boost}
-pair p {xmboost_ba boost boostb vdd} {xmboost_bb boost boostb vdd}
 pair p {xmk_pa kick enb vdd} {xmk_pb kick enb vdd}
-set cursor(n) [expr {$cursor(p) - [span xm5a] - [span xmi_na] - [span xmk_na]}]
-pair n {xm5a ltail cmp_en vss} {xm5b ltail cmp_en vss}
+set cursor(n) [expr {$cursor(p) - [span xmb_na] - [span xmi_na] - [span xmk_na]}]
+pair n {xmb_na boostb boost vss} {xmb_nb boostb boost vss}
 pair n {xmi_na enb cmp_en vss} {xmi_nb enb cmp_en vss}
 pair n {xmk_na kick enb vss} {xmk_nb kick enb vss}
 
@@ -175,8 +177,8 @@ foreach net {dn dp} {
     cut via1 $reset $ry
 }
 
-# xn, xp and ltail on Metal2 bars along the NMOS stripes
-foreach {net depth} {xn 1.0 xp 1.0 ltail 1.5} {
+# xn and xp on Metal2 bars along the NMOS stripes
+foreach {net depth} {xn 1.0 xp 1.0} {
     set xs [lsort -real [dict get [terminals $net] ns]]
     set y [expr {$row_n - $depth}]
     hbar metal2 [lindex $xs 0] [lindex $xs end] $y

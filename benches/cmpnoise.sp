@@ -94,15 +94,18 @@ tran 2p 1n 0 2p
 
 * integration window and the bias at its middle
 * The window opens when dp and dn leave their reset level and closes when the latch
-* inputs have pulled xn and xp 10% below vdd, after which the latch holds the decision.
-let inner_level = 0.9 * supply
+* inputs have pulled xn and xp down by 10% of vdd from where they stood then, after
+* which the latch holds the decision. xn and xp rest a threshold below vdd.
 foreach case high low
   let out_cm = (v(x{$case}.xdut.dp) + v(x{$case}.xdut.dn)) / 2
   let inner_cm = (v(x{$case}.xdut.xn) + v(x{$case}.xdut.xp)) / 2
   let tail = v(x{$case}.xdut.tail)
   let t_start = -1
   let t_end = -1
+  let inner_start = -1
   meas tran t_start when out_cm=0.05 rise=1 td=0.35n
+  meas tran inner_start find inner_cm at=$&t_start
+  let inner_level = inner_start - 0.1 * supply
   meas tran t_end when inner_cm=$&inner_level fall=1 td=0.35n
   if t_start < 0 or t_end <= t_start
     echo no integration window in case $case

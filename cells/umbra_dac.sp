@@ -3,9 +3,9 @@
 * of the usual dummy unit. Every step is short by (Cp - 1 unit) / 128 of its
 * ideal value, so the unit is sized to keep Cp under two units at every corner.
 
-* unit: 4 um square cap_cmim, 1.5 fF/um2 x 16 um2 + 40 aF/um x 16 um = 24.6 fF
+* unit: 4.2 um square cap_cmim, 1.5 fF/um2 x 17.64 um2 + 40 aF/um x 16.8 um = 27.1 fF
 .subckt umbra_dac_unit top bot
-xc top bot cap_cmim w=4u l=4u
+xc top bot cap_cmim w=4.2u l=4.2u
 .ends umbra_dac_unit
 
 * binary tree of separate instances, so every unit draws its own mismatch

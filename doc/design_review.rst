@@ -146,8 +146,8 @@ The landed converter was read again as a whole, with short runs for each case. D
    * - D1
      - The whole-macro rows ran on the comparator's schematic. With its drawing in place, dp and dn carried 14 to 15 fF of wiring and the bit cycle at ss_cold reached 3.92 ns.
      - serious
-     - The comparator was rebuilt (D2) and is being drawn again with dp and dn on local straps. Open: the drawing of the rebuilt comparator is not finished, so the macro still simulates its schematic.
-     - Every whole-macro row once the comparator's layout key is in the configuration. Rows bit_cycle, reset_window and trim_eoc on the bitcycle and trim testbenches, whose inputs now follow the arrays' common-mode walk, so the boost reaches the first decision alone as in a conversion.
+     - The comparator was rebuilt (D2) and drawn again with dp and dn on local straps (2.7 fF each), and the macro configuration simulates all three drawn cells from their extracted layouts.
+     - Every whole-macro row (ramp, meta, mc2, msb, powerup, trim, bitcycle, model) on the extracted comparator, bit_slice and reset_loop; the release row of the comparator's own configuration. Rows bit_cycle, reset_window and trim_eoc on the bitcycle and trim testbenches, whose inputs now follow the arrays' common-mode walk, so the boost reaches the first decision alone as in a conversion.
    * - D2
      - The tail followed the common mode, so at cm 0.057 the pair left saturation before the latch regenerated, its gain fell to 1.8 at ff_hot and the offset reached 6.82 mV.
      - serious

@@ -201,7 +201,7 @@ Comparator input pair into the well tap
 Comparator offset from its wiring
    The first comparator layout drew every latch pair as A B A B B A B A, kept one track per net in a plain order and put the kick track beside xn. The extracted comparator decided the wrong way with 1 LSB at cm 0.5 at tt and ff_hot, and a sweep at tt put its offset at about 4.5 mV, with 30.4 fF of wiring on cmpn against 27.1 fF on cmpp and 4.5 fF from kick to xn. The right half is now the mirror image of the left with each latch pair's devices swapped, so cmpn, xn and the input resets are drawn as the mirror images of cmpp, xp and their partners, the kick track runs only beside the capacitor, and the channel order was chosen among the nested orders by the extracted offset, which is now -0.6 mV at cm 0.5 and 0.3 mV at cm 0.07 (tt). On today's offset testbench, with the extracted comparator in place of its schematic, the same layout gives 0.8 mV at cm 0.5 and 2.0 mV at cm 0.057 (tt, no mismatch). The input pair stays A B B A, so dp and dn still differ by about 0.7 fF.
 
-Comparator slow at ss_cold once wired (open)
+Comparator slow at ss_cold once wired
    With 1 LSB at cm 0.5 the extracted comparator took 1.33 ns from release to decision at ss_cold on the cmp_release testbench of that time (1.41 ns in the sign-off run of the layout in use), against 0.51 ns on the schematic and a limit of 0.75 ns, while tt and ff_hot stay within it (0.49 and 0.37 ns, schematic 0.28 and 0.24 ns). The bench resets for 1 ns between decisions; with a 2 ns reset the same case takes 1.02 ns, because the weak pull-up restores the tail more fully. The preamp outputs dp and dn carry 14 to 15 fF of wiring. On the schematic at ss_cold, with the earlier bench's 1.2 ns reset, every 3 fF added to dp and dn added about 0.17 ns at cm 0.5 (0.77 ns with 3 fF, 1.35 ns with 15 fF), and removing the wiring on dp and dn alone from an earlier extracted netlist brought that case from no decision within 1.3 ns back to 0.65 ns. The preamp has to be sized for about 15 fF on each output.
 
    Scaling only the dp and dn wiring in the extracted netlist gives 0.70 ns at ss_cold with 30% of it (about 4.4 fF each) and 0.79 ns with 40%, so the layout must bring each of them to about 4 fF. Moving the resets beside the latch inputs, taking tail, inp and inn onto tracks over the PMOS row and leaving an empty track on each side of dp and dn brought them to 8.2 to 8.7 fF each and the cm 0.5 case to 0.87 ns at ss_cold. That channel gave dn 0.4 to 0.7 fF more coupling to cmp_en than dp and left cmpn alone beside enb, so the cm 0.07 case decided the wrong way at every corner, and the script was not changed. The rest of dp's load sits next to the devices (about 1.4 fF to dn from crossings, 1.3 fF to xp at the latch input's gate column, 1.3 fF to vss and 0.9 fF to tail), so 4 fF also needs dp and dn taken off the channel.
@@ -213,14 +213,21 @@ Comparator slow at ss_cold once wired (open)
    In the second, the input pair was drawn A B A B with the right half mirrored like the latch pairs, dp and dn changed levels at a crossover on the axis, so each was drawn as the mirror image of the other, and each reset drain joined its latch input's gate column on Metal2, which left two straps across the channel for each net instead of three. dp and dn carried 8.4 and 8.3 fF (690 um2). Empty tracks kept cmpn off xp and cmpp off xn, but the latch tracks no longer lay symmetrically in the channel, and the latch nets ended up as much as 1 fF apart (xp 16.5 fF against 15.6 fF on xn, 0.94 fF from enb to cmpn against 0.26 fF to cmpp). The offset went to -6.0 mV at cm 0.5 and -14.7 mV at cm 0.057, and the cm 0.07 case of the release row decided the wrong way at every corner (the cm 0.5 case took 0.37, 0.87 and 0.30 ns). Neither layout was kept.
 
    Edits to those two netlists show what the row needs. With the first layout's netlist at ss_cold, removing the 2.3 fF between dp and dn saves 0.01 ns, because the two rise together. Scaling the rest of dp and dn to 40% (about 4 fF each) gives 0.79 ns, and also cutting the 6 fF couplings from cmpn to xp and from cmpp to xn, on neighbouring tracks, to a fifth gives 0.76 ns. Cutting the couplings of ltail and between tail and release as well gives 0.72 ns. In the second layout's netlist, averaging every latch net's couplings with those of its partner brings the offset to -0.1 mV and gives 0.40 ns at tt and 0.90 ns at ss_cold. The row therefore needs about 4 fF on dp and dn, cmpn and cmpp each kept a track away from xp and xn, and the latch tracks placed so that each has the same crossings as its partner. With 13 to 16 channel tracks, a strap across the channel costs dp and dn about 1 fF, which is why 4 fF needs the latch inputs to reach dp and dn without crossing the channel.
+   The rebuilt comparator was drawn with these needs met (see Drawing of the rebuilt comparator).
 
 Comparator offset from the input units' stripe order
    Drawing each input unit with tail on its two outer stripes and dp or dn on the middle one took 2 fF of wiring off dp and dn, but moved the extracted offset at tt from -0.6 mV to -6 mV, with dp 0.6 fF heavier than dn. The dynamic preamp integrates its tail current onto dp and dn, so a fraction of a femtofarad between them is worth millivolts at the input. The units keep dp and dn on their outer stripes.
 
-Release node kicked by enb (open)
+Release node kicked by enb
    In the extracted comparator, release runs on the track beside enb with 8.1 fF between them, and enb swings the other way. The weak release inverter cannot hold its output, which goes about 0.35 V past both rails, so the extracted comparator reaches 1.43 V on xmrel_n at ss_cold and 1.61 V at ff_hot, where the schematic gives 1.29 and 1.40 V. The channel order has to keep release away from enb before the drawn comparator goes into the macro.
 
    On cmpdelay with the extracted comparator, the committed layout reaches 1.53 V on xmrel_n at tt and 1.43 V at ss_cold, with release 330 mV past both rails. In the first of the two layouts recorded under the slow comparator, release lay between tail and an empty track, with cmp_en beyond the empty track and enb beyond cmp_en (1.7 fF to enb, 1.8 fF to cmp_en and 5.2 fF to tail). tail and cmp_en move with release and cancel most of the kick from enb, so release went only 72 mV past vdd at tt. enb itself lay beside cmp_en, however, and went 130 mV past vdd, so xmi_n reached 1.33 V at tt (1.24 V at ss_cold on xmk_n). In the second, release had an empty track on either side, with cmp_en and enb a track further out (1.8 and 3.7 fF), and went 150 mV above vdd and 190 mV below vss, so xmrel_p reached 1.39 V at tt and 1.29 V at ss_cold. release needs neighbours that move with it (tail, kick or cmp_en) with enb at least two tracks away, and enb needs a track of its own between it and cmp_en.
+
+Drawing of the rebuilt comparator
+   The rebuilt comparator has no release node, and it is drawn so that the latch inputs reach dp and dn without crossing the channel. The input devices are four fingers with tail on the outer stripes and dn or dp on the inner two, their stripes are joined on Metal2 along the via row, and one Metal2 strap drops from there straight onto the latch input's gate column, which sits under the last inner stripe. The channel holds only kick, cmp_en, enb and the two outputs, which change tracks at the axis so that each is the mirror image of the other. The shared devices are drawn as two mirrored halves. Extracted, dp and dn carry 2.7 fF each, matched to every aggressor, xp and xn 1.7 fF, cmpp and cmpn 8.6 and 8.5 fF, and no latch pair differs by more than 0.06 fF to any net. The release row gives 0.44, 0.68 and 0.40 ns at tt, ss_cold and ff_hot (0.48, 0.76 and 0.45 ns on the schematic, whose junction areas are larger than the shared stripes of the drawing), and the offset with no mismatch is within 0.6 mV at both common modes. The cell is 488 um2. Two steps did not work. Adjacent cmpn and cmpp tracks put 6.2 fF between the outputs and gave 0.73 ns at ss_cold, so an empty track now separates them (2.9 fF, 0.72 ns). With the middle devices 0.5 um from the axis, where the outputs cross, cmpp took 0.19 fF more from enb than cmpn, and 1.5 um of clearance brought that to 0.06 fF. Five fingers of 2.8 um for the 14 um input devices raised dp and dn to 3.0 fF through the extra tail stripe, so four fingers of 3.5 um were kept.
+
+Mid-code input of code 191 with the rebuilt comparator
+   The rebuilt input pair is off in reset, and its 14 um / 0.4 um gates added about 0.2 units to the top-plate parasitic (1.88 units at ff_hot with the 4 um unit). The MSB step was then short by 0.44 LSB, the residue of the mid-code input of code 191 sat 0.09 LSB above bit 2's threshold, and the msb bench returned 192 at ff_hot with the extracted slices (a copy of the msb deck with the top plates saved). A 4.4 um unit brought the parasitic to 1.53 units and the code back, but the MSB step then settled 5 ps after the shortest reset at ff_hot. The unit is now 4.2 um (27.1 fF), which gives 1.67 units at ff_hot, code 191 and a settling margin of 62 ps there.
 
 Behavioural model
 -----------------

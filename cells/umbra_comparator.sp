@@ -3,8 +3,8 @@
 .subckt umbra_comparator inp inn cmp_en boost cmpp cmpn vdd vss
 
 * enable, kick and boost inverters
-xmi_n enb cmp_en vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmi_p enb cmp_en vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmi_n enb cmp_en vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmi_p enb cmp_en vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmk_n kick enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmk_p kick enb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmb_n boostb boost vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -27,8 +27,8 @@ xck tail kick cap_cmim w=2.5u l=2.5u
 * the pair saturated while dp and dn rise through the latch inputs' threshold.
 xm1 dp inp tail vdd sg13_lv_pmos w=14u l=0.4u ad=4.76p as=4.76p pd=28.68u ps=28.68u
 xm2 dn inn tail vdd sg13_lv_pmos w=14u l=0.4u ad=4.76p as=4.76p pd=28.68u ps=28.68u
-xmr1 dp enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmr2 dn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmr1 dp enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmr2 dn enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * latch inputs
 xm3 xn dn vss vss sg13_lv_nmos w=4u l=0.3u ad=1.36p as=1.36p pd=8.68u ps=8.68u

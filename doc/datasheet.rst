@@ -278,6 +278,8 @@ Input range and overrange
 
 The converter's full scale is +/-vref differential about a 0.5 V common mode, so each input moves between 0.05 and 0.95 V. Switching every bottom plate moves a top plate by vref times 127 units over the plate's whole capacitance (127 units plus the parasitic), which is 0.889, 0.890 and 0.888 V at tt, ss_cold and ff_hot (range_v of the dac testbench, schematic), slightly less than vref.
 
+The input common mode may lie anywhere from 0.45 to 0.55 V. The first decision is made at the input common mode, and monotonic switching walks the top plates' common mode down by 0.443 V over the conversion, so the last decision is made between 0.007 and 0.107 V. The comparator_delay row runs the first decision at 0.45, 0.5 and 0.55 V with the last one 0.443 V lower. It is met over the whole window at tt and ff_hot, and at ss_cold up to 0.5 V. At ss_cold with the first decision at 0.55 V it takes 1.03 ns against 0.75 ns (extracted comparator), because at 1.08 V and -40 C the input pair has only 63 mV of overdrive there. The row is listed as missed, and no whole-macro testbench has been run at that common mode.
+
 An input beyond the top of the range finds the positive side higher at every decision, because the DAC can lower it by at most its full range, so the code is 255. An input below the bottom of the range gives 0 in the same way. By design the code clips there rather than wrapping. The ramp's end levels, the mid-codes of 0 and 255 at -0.8965 V and +0.8965 V, returned 0 and 255 at every corner. At ff_hot the upper half of the ramp reads one code high (code error plot below), and code 255, which cannot, lies 0.97 LSB below the best-fit line, which is that corner's fit error. No input beyond +/-0.9 V was simulated, so the device voltages of the sampler for such an input are not known.
 
 Power-up
@@ -653,7 +655,7 @@ signoff/pending also holds the time of the sign-off run and the crossings. The w
 Drawn core
 ----------
 
-The comparator, the reset loop and one bit slice are drawn with Magic Tcl scripts from the kit's device generators, as umbra_comparator (648 um2), umbra_reset_loop (1318 um2) and umbra_bit_slice (1113 um2). The rows of the reset loop and the bit slice are 4 um tall, so that no device there needs more than two fingers. Each has zero DRC errors and an LVS match in its own sign-off configuration. The macro simulates the reset loop and all eight slices from their extracted layouts. The comparator's preamp outputs carry 14 to 15 fF of wiring once drawn, which its preamp was not sized for, so the extracted comparator takes 1.41 ns from release to decision at ss_cold. Until it is resized the macro simulates the comparator's schematic, and the bit_cycle row, which the specification sets on the extracted core, is judged with the comparator schematic.
+The comparator, the reset loop and one bit slice are drawn with Magic Tcl scripts from the kit's device generators, as umbra_comparator (488 um2), umbra_reset_loop (1318 um2) and umbra_bit_slice (1113 um2). The rows of the reset loop and the bit slice are 4 um tall, so that no device there needs more than two fingers. Each cell has zero DRC errors and an LVS match in its own sign-off configuration, and the macro simulates all three from their extracted layouts (capacitance only), so every whole-macro row is judged on the extracted core. The comparator is drawn as two mirrored halves, each pair's devices swapped between them, with dp and dn on short local straps from the input devices' inner stripes to the latch inputs' gates. Extracted, dp and dn carry 2.7 fF of wiring each and the outputs 8.6 and 8.5 fF, and no latch net differs from its partner by more than 0.06 fF to any other net. Its release row gives 0.44, 0.68 and 0.40 ns at tt, ss_cold and ff_hot on the extracted cell, against 0.75 ns.
 
 .. figure:: plots/layout_core.png
 
@@ -672,7 +674,7 @@ From its Section 3.3.2 we take the NAND valid in place of an XOR. A metastable d
 
 Two features of the thesis are dropped. Its converter resolves 11 bits in 13 steps, whose redundant first steps tolerate decision errors, and its comparator noise control (Section 3.3.1) switches capacitors onto the preamp outputs after a chosen step, fast and noisy for the redundant steps, slow and quiet for the last ones. At 8 bits we use eight binary steps with no redundancy, because the MSB step settles to 0.5 LSB with 0.18 ns or more to spare in the shortest reset window (reset_window row). A single comparator setting is used throughout, because the comparator's noise, 0.52 to 0.95 mV rms by the .noise estimate, is well below the 2.03 mV rms of quantization noise. The sndr row checks that at every corner with the model. The next version, at 10 bits, brings redundant steps back.
 
-Every device was resized for 130 nm and 1.2 V. The thesis's steps take about 142 ps at 28 nm (its Section 3.4), and ours take 1.2 to 3.0 ns, so every delay and window was scaled to the DAC's settling and the kit's devices rather than copied. The temporizer stages have minimum channels and wide series devices (4 um PMOS in the NOR stages and 1.6 um NMOS in the NAND stages), because each drawn stage drives 4 to 9 fF of wiring, and take about 60 ps a stage at tt once drawn. The DAC drivers are 24 um wide for the 64-unit step (1.58 pF), which settles it to 0.5 LSB in about 0.5 ns at tt. The comparator's PMOS input pair is 10 um / 0.3 um with its wells on the tail, because a 5 um / 0.4 um pair with its wells on vdd had too little overdrive at ss_cold and 1.08 V and took 1.11 ns from release to decision. Its preamplifier tail is held one pair Vsg above the input during reset and kicked up by a small capacitor at release, so the pair starts with a similar overdrive at the first decision (common mode 0.5 V) as at the last (0.057 V). The latch's inner resets run from a weak inverter, so they hold its inner nodes until the preamp has passed the latch inputs' threshold, which keeps those nodes within the supply. The DAC unit is a 4 um square cap_cmim (24.6 fF at tt), large enough that the top-plate parasitic stays under 2 units.
+Every device was resized for 130 nm and 1.2 V. The thesis's steps take about 142 ps at 28 nm (its Section 3.4), and ours take 1.2 to 3.0 ns, so every delay and window was scaled to the DAC's settling and the kit's devices rather than copied. The temporizer stages have minimum channels and wide series devices (4 um PMOS in the NOR stages and 1.6 um NMOS in the NAND stages), because each drawn stage drives 4 to 9 fF of wiring, and take about 60 ps a stage at tt once drawn. The DAC drivers are 24 um wide for the 64-unit step (1.58 pF), which settles it to 0.5 LSB in about 0.5 ns at tt. The comparator's PMOS input pair is 14 um / 0.4 um with its wells on vdd, and its preamplifier tail is a long 1.5 um / 0.3 um switch that limits the pair's current, so that at the low common mode of the late decisions the pair keeps a small overdrive and its gain in front of the latch. The first decision, at the input common mode, has too little Vsg for that current at ss_cold, so a stack of two 10 um devices beside the switch is enabled for it alone, by slice 1's shift output p1, which is high from the track until the MSB is stored. The tail floats in reset and is pulled down by a small kick capacitor, so the pair is off and nothing conducts between conversions. The latch inputs (4 um / 0.3 um) and the cross-coupled NMOS (3 um / 0.2 um) are sized for mismatch, and xn and xp have no reset of their own. The DAC unit is a 4.2 um square cap_cmim (27.1 fF at tt), large enough that the top-plate parasitic, with the pair's gates in it, stays near 1.7 units at ff_hot and leaves the mid-code inputs of codes 64 and 191 their margin.
 
 Plots
 -----

@@ -96,7 +96,7 @@ Offset at low common mode
    1. The kick and the pull-up removed, with an enb-gated tail switch alone and the cross-coupled NMOS at 4 um / 0.26 um: a 2 um switch gave 3.25 and 5.61 mV and 1.13 ns, a 4 um switch 3.81 and 7.75 mV and 0.93 ns. The offset at cm 0.057 follows the switch's strength, because at ff_hot the pair then has about 0.9 V of overdrive, dp and dn rise to 0.74 V within 80 ps, and the latch decides on 8 mV of difference for a 7 mV input.
    2. A well below vdd for the pair, as a forward body bias at the first decision. With the well held 0.3 V below vdd by an ideal source (a test only), ss_cold at cm 0.55 went from 1.17 to 0.74 ns, but with a 2 um switch the offset at cm 0.057 rose to 7.62 mV, because the well lost the reverse bias that keeps the pair saturated at the low common mode. Sharing the well's charge onto a 3.6 um cap_cmim at release took the well down by only 0.25 V in 300 ps and coupled dp and dn 88 mV below ground through the pair's drain junctions. Not kept.
    3. A weak 1 um / 0.3 um tail switch with that well bias held the pair's overdrive down at every common mode: 2.13 and 2.88 mV with a shift sigma of 0.92 mV, but 1.33 ns at ss_cold, where the pair has only about 0.1 V of overdrive at cm 0.5 and the weak switch drops another 0.12 V.
-   4. In use: a 1.5 um / 0.3 um tail switch for every decision, and a stack of two 10 um devices beside it that only the first decision gets. The stack is enabled by slice 1's shift output p1, which is high from track until the MSB is stored, through an inverter inside the comparator. The tail floats in reset with a 2.5 um kick capacitor, the latch inputs go straight to vss and xn and xp have no reset of their own. The latch devices are sized for mismatch (latch inputs 4 um / 0.3 um, cross-coupled NMOS 3 um / 0.2 um) and the pair is 14 um / 0.4 um. This gives 3.38 and 2.77 mV with a shift sigma of 1.23 mV at ff_hot, and 0.73 ns with the first decision at cm 0.5 at ss_cold on the cmpdelay testbench.
+   4. In use: a 1.5 um / 0.3 um tail switch for every decision, and a stack of two 10 um devices beside it that only the first decision gets. The stack is enabled by slice 1's shift output p1, which is high from track until the MSB is stored, through an inverter inside the comparator. The tail floats in reset with a 2.5 um kick capacitor, the latch inputs go straight to vss and xn and xp have no reset of their own. The latch devices are sized for mismatch (latch inputs 4 um / 0.3 um, cross-coupled NMOS 3 um / 0.2 um) and the pair is 14 um / 0.4 um. On the schematic this gave 3.38 and 2.77 mV with a shift sigma of 1.23 mV at ff_hot, and 0.73 ns with the first decision at cm 0.5 at ss_cold on the cmpdelay testbench. With the drawn cell in the offset testbench and the reset devices of Trim step lost to a slow comparator reset, it gives 2.83 and 2.63 mV with a shift sigma of 1.22 mV at ff_hot, and 0.70 ns.
 
 Kick above vdd at release
    The xn and xp resets turned off with cmp_en, one inverter ahead of the preamp, so xn and xp floated at vdd while dp and dn rose by about 0.4 V in 40 ps. The latch inputs stay off until dp and dn pass their threshold, and their gate-drain capacitance lifted xn and xp by about 0.22 V (1.40 V across xm4 at tt, 1.47 V at ff_hot, 1.31 V at ss_cold). At reset the same resets pulled xn and xp up before dp and dn had fallen, which lifted dp and dn up to 0.1 V above vdd. The cmpdelay testbench now prints each internal node's excursion past the rails in the worst case, which is how the two events were told apart. Attempts:
@@ -115,7 +115,7 @@ Dip of dp and dn below ground
    In the rebuilt comparator the latch inputs first kept a tail device on cmp_en. At ff_hot its node rose towards vdd in reset and fell at release, which pulled dp and dn 172 mV below ground through the latch inputs' gates. The latch inputs again go straight to vss.
 
 Dip of dp and dn at release (open)
-   With the latch tail gone, dp and dn still dip 155 mV below ground at ff_hot as enb falls, from the channel charge of their 0.5 um reset devices on the small dp and dn nodes, while the enb and cmp_en edges overshoot vdd by 25 to 28 mV and the outputs by 63 mV through the output resets. The largest device voltage is 1.37 V at ff_hot (cmpdelay testbench), against 1.32 V. Not yet attempted on this design.
+   With the latch tail gone, dp and dn still dip about 155 mV below ground at ff_hot as enb falls (schematic, with 0.5 um reset devices), from the channel charge of their reset devices on the small dp and dn nodes, while the enb and cmp_en edges overshoot vdd by 25 to 28 mV and the outputs by 63 mV through the output resets. With the 1 um resets now in use the largest device voltage is 1.36 V at ff_hot on the extracted comparator (cmpdelay testbench), against 1.32 V. Not yet attempted on this design.
 
 Comparator slow at the top of the common-mode window (open)
    With the first decision at cm 0.55 V the rebuilt comparator takes 1.09 ns at ss_cold (0.73 ns at cm 0.5 V, 0.59 ns at 0.45 V), against 0.75 ns. At 1.08 V and -40 C the pair's |Vth| is 0.47 V at 0.3 um and 0.45 V at 0.5 um (constant-current threshold at 100 nA times W/L), so at cm 0.55 V it has 63 mV of overdrive with its tail at vdd. A 20 um boost stack in place of 10 um left the bit cycle at ss_cold unchanged (3.26 ns), a 20 um pair was slower than a 10 um one (1.96 against 1.28 ns, more drain capacitance on dp and dn), and a larger Vsg needs a node above vdd, which the design must not have. The well bias of attempt 2 above would bring it to about 0.74 ns and is the next thing to try with a well drive that keeps dp and dn above ground.
@@ -224,7 +224,10 @@ Release node kicked by enb
    On cmpdelay with the extracted comparator, the committed layout reaches 1.53 V on xmrel_n at tt and 1.43 V at ss_cold, with release 330 mV past both rails. In the first of the two layouts recorded under the slow comparator, release lay between tail and an empty track, with cmp_en beyond the empty track and enb beyond cmp_en (1.7 fF to enb, 1.8 fF to cmp_en and 5.2 fF to tail). tail and cmp_en move with release and cancel most of the kick from enb, so release went only 72 mV past vdd at tt. enb itself lay beside cmp_en, however, and went 130 mV past vdd, so xmi_n reached 1.33 V at tt (1.24 V at ss_cold on xmk_n). In the second, release had an empty track on either side, with cmp_en and enb a track further out (1.8 and 3.7 fF), and went 150 mV above vdd and 190 mV below vss, so xmrel_p reached 1.39 V at tt and 1.29 V at ss_cold. release needs neighbours that move with it (tail, kick or cmp_en) with enb at least two tracks away, and enb needs a track of its own between it and cmp_en.
 
 Drawing of the rebuilt comparator
-   The rebuilt comparator has no release node, and it is drawn so that the latch inputs reach dp and dn without crossing the channel. The input devices are four fingers with tail on the outer stripes and dn or dp on the inner two, their stripes are joined on Metal2 along the via row, and one Metal2 strap drops from there straight onto the latch input's gate column, which sits under the last inner stripe. The channel holds only kick, cmp_en, enb and the two outputs, which change tracks at the axis so that each is the mirror image of the other. The shared devices are drawn as two mirrored halves. Extracted, dp and dn carry 2.7 fF each, matched to every aggressor, xp and xn 1.7 fF, cmpp and cmpn 8.6 and 8.5 fF, and no latch pair differs by more than 0.06 fF to any net. The release row gives 0.44, 0.68 and 0.40 ns at tt, ss_cold and ff_hot (0.48, 0.76 and 0.45 ns on the schematic, whose junction areas are larger than the shared stripes of the drawing), and the offset with no mismatch is within 0.6 mV at both common modes. The cell is 488 um2. Two steps did not work. Adjacent cmpn and cmpp tracks put 6.2 fF between the outputs and gave 0.73 ns at ss_cold, so an empty track now separates them (2.9 fF, 0.72 ns). With the middle devices 0.5 um from the axis, where the outputs cross, cmpp took 0.19 fF more from enb than cmpn, and 1.5 um of clearance brought that to 0.06 fF. Five fingers of 2.8 um for the 14 um input devices raised dp and dn to 3.0 fF through the extra tail stripe, so four fingers of 3.5 um were kept.
+   The rebuilt comparator has no release node, and it is drawn so that the latch inputs reach dp and dn without crossing the channel. The input devices are four fingers with tail on the outer stripes and dn or dp on the inner two, their stripes are joined on Metal2 along the via row, and one Metal2 strap drops from there straight onto the latch input's gate column, which sits under the last inner stripe. The channel holds only kick, cmp_en, enb and the two outputs, which change tracks at the axis so that each is the mirror image of the other. The shared devices are drawn as two mirrored halves. Extracted, dp and dn carry 2.7 fF each, matched to every aggressor, xp and xn 1.7 fF, cmpp and cmpn 8.6 and 8.5 fF, and no latch pair differs by more than 0.06 fF to any net. With the reset devices of the entry below, the release row gives 0.40, 0.67 and 0.44 ns at tt, ss_cold and ff_hot on the extracted cell (the schematic is about 0.05 ns slower at ss_cold, because its junction areas are larger than the shared stripes of the drawing), and the offset with no mismatch is within 0.6 mV at both common modes. The cell is 488 um2. Two steps did not work. Adjacent cmpn and cmpp tracks put 6.2 fF between the outputs and gave 0.73 ns at ss_cold, so an empty track now separates them (2.9 fF, 0.72 ns). With the middle devices 0.5 um from the axis, where the outputs cross, cmpp took 0.19 fF more from enb than cmpn, and 1.5 um of clearance brought that to 0.06 fF. Five fingers of 2.8 um for the 14 um input devices raised dp and dn to 3.0 fF through the extra tail stripe, so four fingers of 3.5 um were kept.
+
+Trim step lost to a slow comparator reset
+   With the latch inputs straight on vss, the winning output was pulled up by its reset device while the latch inputs still conducted, until enb had reset dp and dn through 0.5 um devices. The outputs took 0.41 ns to reset at tt (cmpdelay), valid fell that much later, and the slice's shift output then released node A after the trim0 tap, so trim0 and trim1 gave nearly the same window and the trim step fell to 22 ps at tt and 26 ps at ss_cold on the extracted core, against 30 ps. A 4 um enable inverter and 1 um dp and dn resets bring the reset to 0.28 ns at tt and the least step to 59 ps (at ff_hot), with the first decision at ss_cold 0.70 ns on the extracted comparator. Putting the latch tail back gave 0.25 ns but 0.77 ns at ss_cold on the schematic, and 1.5 um resets alone 0.29 ns but 0.80 ns.
 
 Mid-code input of code 191 with the rebuilt comparator
    The rebuilt input pair is off in reset, and its 14 um / 0.4 um gates added about 0.2 units to the top-plate parasitic (1.88 units at ff_hot with the 4 um unit). The MSB step was then short by 0.44 LSB, the residue of the mid-code input of code 191 sat 0.09 LSB above bit 2's threshold, and the msb bench returned 192 at ff_hot with the extracted slices (a copy of the msb deck with the top plates saved). A 4.4 um unit brought the parasitic to 1.53 units and the code back, but the MSB step then settled 5 ps after the shortest reset at ff_hot. The unit is now 4.2 um (27.1 fF), which gives 1.67 units at ff_hot, code 191 and a settling margin of 62 ps there.

@@ -8,7 +8,7 @@ The input is tracked while clk is high and sampled on the falling edge. A bootst
 Where the figures come from
 ---------------------------
 
-Unless a figure names another run, it comes from the sign-off run of commit f2a60b6 on 2026-12-23, which ran `.ci/run` in a clean clone. The cells have not changed since, and the testbenches only print more figures, so the sign-off run of commit 2c0ed55 on the same day (the run in the README) gave every transistor figure again, and gave the model figures quoted in Behavioural model. The scripts in doc/plots that compute or draw its figures take the run folder (build/signoff/umbra/spec of that clone) as their argument. Each figure names its view:
+The comparator was rebuilt and drawn again after the sign-off run of commit 2c0ed55 on 2026-12-23. The Results table, Drawn core, the input common-mode window and the comparator figures come from the sign-off run of commit 554131a on the same day, which ran `.ci/run` in a clean clone (the run in the README). The other sections (pins, timing, trim, power split and power against sample rate, power-up, the behavioural model and the plots other than the layout) still give figures from the runs they name, made with the earlier comparator, its 4 um DAC unit and the earlier bitcycle and trim testbenches, and have not been measured again. The scripts in doc/plots that compute or draw figures take a run folder (build/signoff/umbra/spec of a clone) as their argument. Each figure names its view:
 
 .. list-table::
    :header-rows: 1
@@ -16,9 +16,9 @@ Unless a figure names another run, it comes from the sign-off run of commit f2a6
    * - View
      - What was simulated
    * - core extracted
-     - the whole macro or the bitcycle and trim testbenches, with umbra_bit_slice and umbra_reset_loop from their extracted layouts (capacitance only) and every other cell from its schematic
+     - the whole macro or the bitcycle and trim testbenches, with umbra_comparator, umbra_bit_slice and umbra_reset_loop from their extracted layouts (capacitance only) and the DAC, samplers and control from their schematics. In the runs before commit 554131a the comparator was simulated from its schematic. signoff's own tables call every such figure schematic, because some cells are
    * - schematic
-     - one block from its schematic, with junction areas and estimated wire loads
+     - one block from its schematic, with junction areas and estimated wire loads (the comparator's testbenches use its extracted layout since commit 554131a)
    * - extracted cell
      - one drawn cell alone, from its extracted layout
    * - model
@@ -98,7 +98,7 @@ The whole-macro testbenches drive the pins through the source impedances below a
      -
      -
 
-The reference current is the mean from the first clk fall to the last window's end of the 25 MS/s ramp (power.tcl, core extracted). The sampling capacitance is 127 units plus the top-plate parasitic from the dac testbench (schematic): a unit is 24.6, 27.0 and 22.2 fF, and the parasitic, with the off sampler and the comparator attached, is 37.8, 38.5 and 37.5 fF at tt, ss_cold and ff_hot. The comparator's own input, part of that parasitic, is 17.7 to 19.4 fF in reset and 34.2 to 38.9 fF while it compares (cmpdelay testbench, schematic). The on-state switch's own capacitance is not in these figures. No testbench measures the input capacitance in hold or at clk.
+The reference current is the mean from the first clk fall to the last window's end of the 25 MS/s ramp (power.tcl, core extracted). The sampling capacitance is 127 units plus the top-plate parasitic from the dac testbench (comparator extracted, run at commit 554131a): a unit is 27.1, 29.8 and 24.5 fF, and the parasitic, with the off sampler and the comparator attached, is 1.64, 1.49 and 1.67 units at tt, ss_cold and ff_hot (44.4 fF at tt). The comparator's own input, part of that parasitic, is 18.9 to 19.4 fF in reset and 61 to 64 fF while it compares (cmpdelay testbench, same run). The on-state switch's own capacitance is not in these figures. No testbench measures the input capacitance in hold or at clk.
 
 Timing
 ------
@@ -276,11 +276,11 @@ The Walden figure of merit, P / (2^ENOB x fs) with the 0.538 mW at 25 MS/s and t
 Input range and overrange
 -------------------------
 
-The converter's full scale is +/-vref differential about a 0.5 V common mode, so each input moves between 0.05 and 0.95 V. Switching every bottom plate moves a top plate by vref times 127 units over the plate's whole capacitance (127 units plus the parasitic), which is 0.889, 0.890 and 0.888 V at tt, ss_cold and ff_hot (range_v of the dac testbench, schematic), slightly less than vref.
+The converter's full scale is +/-vref differential about a 0.5 V common mode, so each input moves between 0.05 and 0.95 V. Switching every bottom plate moves a top plate by vref times 127 units over the plate's whole capacitance (127 units plus the parasitic), which is 0.889, 0.890 and 0.888 V at tt, ss_cold and ff_hot (range_v of the dac testbench, run at commit 554131a), slightly less than vref.
 
 The input common mode may lie anywhere from 0.45 to 0.55 V. The first decision is made at the input common mode, and monotonic switching walks the top plates' common mode down by 0.443 V over the conversion, so the last decision is made between 0.007 and 0.107 V. The comparator_delay row runs the first decision at 0.45, 0.5 and 0.55 V with the last one 0.443 V lower. It is met over the whole window at tt and ff_hot, and at ss_cold up to 0.5 V. At ss_cold with the first decision at 0.55 V it takes 1.03 ns against 0.75 ns (extracted comparator), because at 1.08 V and -40 C the input pair has only 63 mV of overdrive there. The row is listed as missed, and no whole-macro testbench has been run at that common mode.
 
-An input beyond the top of the range finds the positive side higher at every decision, because the DAC can lower it by at most its full range, so the code is 255. An input below the bottom of the range gives 0 in the same way. By design the code clips there rather than wrapping. The ramp's end levels, the mid-codes of 0 and 255 at -0.8965 V and +0.8965 V, returned 0 and 255 at every corner. At ff_hot the upper half of the ramp reads one code high (code error plot below), and code 255, which cannot, lies 0.97 LSB below the best-fit line, which is that corner's fit error. No input beyond +/-0.9 V was simulated, so the device voltages of the sampler for such an input are not known.
+An input beyond the top of the range finds the positive side higher at every decision, because the DAC can lower it by at most its full range, so the code is 255. An input below the bottom of the range gives 0 in the same way. By design the code clips there rather than wrapping. The ramp's end levels, the mid-codes of 0 and 255 at -0.8965 V and +0.8965 V, returned 0 and 255 at every corner. In the run at commit 2c0ed55, before the comparator was rebuilt, the upper half of the ramp read one code high at ff_hot (code error plot below) and code 255 lay 0.97 LSB below the best-fit line. In the run at commit 554131a the fit error at ff_hot is 0.77 LSB. No input beyond +/-0.9 V was simulated, so the device voltages of the sampler for such an input are not known.
 
 Power-up
 --------
@@ -410,228 +410,206 @@ The model's codes for the 17 ramp levels are compared with the transistors' in t
 Results
 -------
 
-The table holds every row of the sign-off configuration at every corner, with the margin to its limit in parentheses. A negative margin is a miss, and an empty cell is a corner at which the row is not set. Rows marked (stretch) gate nothing, and rows marked (own) are the project's own, which guard the design review's findings. A row with two figures in a cell gives them at -40 C / 125 C, or at cm 0.5 V / 0.057 V for the offset, and its margin is that of the worse one. The model rows come from the model runs named in Behavioural model, each the worst of its 5 samples.
+The table holds every row of the sign-off configuration at every corner, from the sign-off run at commit 554131a, with the margin of the worst figure in each cell in parentheses. A negative margin is a miss, and an empty cell is a corner at which the row is not set. Rows marked stretch gate nothing, and rows marked own are the project's own, which guard the design review's findings. A cell with several figures gives them in the run's order (for example -40 C / 125 C, cm 0.5 V / 0.057 V, or the first decision at 0.45, 0.5 and 0.55 V), and sample rows give every sample. The Netlist column is signoff's, which says schematic whenever any cell of the testbench is a schematic, so the whole-macro and core rows read schematic although the comparator, bit_slice and reset_loop are simulated extracted in them. The table is written by `tclsh doc/results.tcl build/signoff/umbra/spec/values.csv`.
+
+.. Generated by doc/results.tcl from values_554131a.csv of the sign-off run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 12 14 14 14 16
+   :widths: 30 14 14 14 14 14
 
    * - Row
      - Limit
      - tt
      - ss_cold
      - ff_hot
-     - View
-   * - ramp_typical: ramp fit error (LSB)
-     - at most 1
-     - 0 (1.00)
+     - Netlist
+   * - ramp_typical (LSB)
+     - at most 1.0
+     - 0 (1)
      -
      -
-     - core extracted
-   * - ramp_eoc: ramp eoc slack (ns)
-     - at least 0
-     - 15.35 (15.35)
-     - 6.33 (6.33)
-     - 19.28 (19.28)
-     - core extracted
-   * - ramp_linearity: ramp fit error (LSB)
-     - at most 1
-     - 0 (1.00)
-     - 0 (1.00)
-     - 0.97 (0.03)
-     - core extracted
-   * - meta_eoc: eoc slack 50 uV from a threshold (ns)
-     - at least 0
-     - 15.11 (15.11)
-     - 4.71 (4.71)
-     - 19.21 (19.21)
-     - core extracted
-   * - bit_cycle: release to release at 1 LSB (ns)
+     - schematic
+   * - ramp_eoc (ns)
+     - at least 0.0
+     - 14.04 (14)
+     - 4.723 (4.72)
+     - 18.08 (18.1)
+     - schematic
+   * - ramp_linearity (LSB)
+     - at most 1.0
+     - 0 (1)
+     - 0 (1)
+     - 0.7732 (0.227)
+     - schematic
+   * - meta_eoc (ns)
+     - at least 0.0
+     - 13.86 (13.9)
+     - 3.938 (3.94)
+     - 18.05 (18.1)
+     - schematic
+   * - bit_cycle (ns)
      - at most 3.4
-     - 1.77 / 1.89 (1.51)
-     - 2.99 / 2.96 (0.41)
-     - 1.19 / 1.33 (2.08)
-     - core extracted, comparator schematic
-   * - mc_resolve: bits resolved, 20 samples at each temperature
+     - 1.894 / 2.058 (1.34)
+     - 3.22 / 3.185 (0.18)
+     - 1.28 / 1.458 (1.94)
+     - schematic
+   * - mc_resolve (bits)
      - at least 8
      -
-     - 8 in every sample (0)
+     - 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 / 8 (0)
      -
-     - core extracted
-   * - offset: comparator offset sigma, 30 samples (mV)
-     - at most 5
-     - 3.07 / 4.96 (0.04)
-     - 2.31 / 4.19 (0.81)
-     - 4.24 / 6.82 (-1.82, missed)
      - schematic
-   * - power: vdd and vref at 25 MS/s (mW)
+   * - offset (mV)
+     - at most 5.0
+     - 1.698 / 1.834 (3.17)
+     - 1.352 / 1.577 (3.42)
+     - 2.828 / 2.625 (2.17)
+     - schematic
+   * - power (mW)
      - at most 0.6
-     - 0.538 (0.062)
+     - 0.526 (0.074)
      -
      -
-     - core extracted
-   * - sndr: near-Nyquist SNDR (dB)
-     - at least 46
-     - 48.28 (2.28)
-     - 48.37 (2.37)
-     - 47.48 (1.48)
-     - model
-   * - model_agreement: model against transistor ramp codes (LSB)
-     - at most 1
+     - schematic
+   * - sndr (dB)
+     - at least 46.0
+     - 48.71 / 48.5 / 48.77 / 48.69 / 48.7 (2.5)
+     - 48.89 / 48.75 / 48.88 / 48.87 / 48.91 (2.75)
+     - 48.2 / 48.16 / 48.21 / 48.37 / 48.33 (2.16)
+     - schematic
+   * - model_agreement (LSB)
+     - at most 1.0
      - 1 (0)
+     - 0 (1)
      - 1 (0)
-     - 1 (0)
-     - model against core extracted
-   * - speed_40: 40 MS/s ramp eoc slack (ns) (stretch)
-     - at least 0
-     - 4.10 (4.10)
+     - schematic
+   * - speed_40 (stretch) (ns)
+     - at least 0.0
+     - 2.795 (2.79)
      -
      -
-     - core extracted
-   * - speed_40_linearity: 40 MS/s ramp fit error (LSB) (stretch)
-     - at most 1
-     - 0 (1.00)
+     - schematic
+   * - speed_40_linearity (stretch) (LSB)
+     - at most 1.0
+     - 0 (1)
      -
      -
-     - core extracted
-   * - dnl: largest DNL over 256 codes (LSB) (stretch)
+     - schematic
+   * - dnl (stretch) (LSB)
      - at most 0.5
-     - 1.00 (-0.50, missed)
-     - 1.06 (-0.56, missed)
-     - 1.30 (-0.80, missed)
-     - model
-   * - msb_settled: codes 64 and 191 exact (LSB) (own)
+     - 0.0733 / 0.0262 / 0.0262 / 0.1151 / 0.0994 (0.385)
+     - 0.0744 / 0.0354 / 0.0587 / 0.0511 / 0.0197 (0.426)
+     - 0.0376 / 0.1004 / 0.0882 / 0.2262 / 0.2419 (0.258)
+     - schematic
+   * - msb_settled (own) (LSB)
      - at most 0
      - 0 (0)
      - 0 (0)
      - 0 (0)
-     - core extracted
-   * - eoc_setup: data setup to eoc (ns) (own)
+     - schematic
+   * - code128_width (own) (LSB)
+     - at least 0.75, at most 1.25
+     - 0.9329 (0.183)
+     - 0.9729 (0.223)
+     - 1.009 (0.241)
+     - schematic
+   * - eoc_setup (own) (ns)
      - at least 0.1
-     - 0.194 (0.094)
-     - 0.165 (0.065)
-     - 0.211 (0.111)
-     - core extracted
-   * - trim_step: reset window growth per trim step (ns) (own)
+     - 0.1931 (0.0931)
+     - 0.1645 (0.0645)
+     - 0.2102 (0.11)
+     - schematic
+   * - idle_current (own) (uA)
+     - at most 5.0
+     - 1.552 (3.45)
+     - 3.949 (1.05)
+     - 6.397 (-1.4, missed)
+     - schematic
+   * - trim_step (own) (ns)
      - at least 0.03
-     - 0.089 (0.059)
-     - 0.140 (0.110)
-     - 0.062 (0.032)
-     - core extracted, comparator schematic
-   * - trim_eoc: clk fall to eoc over every trim word (ns) (own)
+     - 0.083 (0.053)
+     - 0.1395 (0.11)
+     - 0.0592 (0.0292)
+     - schematic
+   * - trim_eoc (own) (ns)
      - at most 30
-     - 16.15 (13.85)
-     - 26.29 (3.71)
-     - 11.72 (18.28)
-     - core extracted, comparator schematic
-   * - powerup_valid: first valid conversion (own)
+     - 17.49 (12.5)
+     - 27.64 (2.36)
+     - 12.97 (17)
+     - schematic
+   * - powerup_valid (own) (conversion)
      - at most 2
      - 2 (0)
      - 2 (0)
      - 1 (1)
-     - core extracted
-   * - comparator_delay: release to decision at 1 LSB (ns) (own)
+     - schematic
+   * - comparator_delay (own) (ns)
      - at most 0.75
-     - 0.293 (0.457)
-     - 0.668 (0.082)
-     - 0.247 (0.503)
+     - 0.4668 / 0.456 / 0.4506 (0.283)
+     - 0.6167 / 0.6985 / 1.038 (-0.288, missed)
+     - 0.419 / 0.4086 / 0.4015 (0.331)
      - schematic
-   * - comparator_voltage: largest device voltage (V) (own)
+   * - comparator_voltage (own) (V)
      - at most 1.32
-     - 1.300 (0.020)
-     - 1.285 (0.035)
-     - 1.398 (-0.078, missed)
+     - 1.277 (0.0431)
+     - 1.222 (0.098)
+     - 1.358 (-0.0379, missed)
      - schematic
-   * - reset_window: shortest reset less MSB settling (ns) (own)
+   * - offset_shift_mean (own) (mV)
+     - at least -0.7, at most 0.7
+     - -0.07708 (0.623)
+     - 0.2104 (0.49)
+     - -0.1958 (0.504)
+     - schematic
+   * - offset_shift_sigma (own) (mV)
+     - at most 2.0
+     - 0.5122 (1.49)
+     - 0.5031 (1.5)
+     - 1.218 (0.782)
+     - schematic
+   * - reset_window (own) (ns)
      - at least 0
-     - 0.27 / 0.29 (0.27)
-     - 0.53 / 0.51 (0.51)
-     - 0.18 / 0.21 (0.18)
-     - core extracted, comparator schematic
-   * - sampler_vgs: largest sampler Vgs (V) (own)
+     - 0.1679 / 0.1625 (0.163)
+     - 0.4368 / 0.3881 (0.388)
+     - 0.054 / 0.0359 (0.0359)
+     - schematic
+   * - sampler_vgs (own) (V)
      - at most 1.32
-     - 1.254 (0.066)
+     - 1.254 (0.0661)
      - 1.167 (0.153)
-     - 1.383 (-0.063, missed)
+     - 1.383 (-0.0629, missed)
      - schematic
-   * - sampler_vgd: largest sampler Vgd (V) (own)
+   * - sampler_vgd (own) (V)
      - at most 1.32
-     - 1.304 (0.016)
-     - 1.262 (0.058)
-     - 1.392 (-0.072, missed)
+     - 1.32 (-0.0003, missed)
+     - 1.278 (0.0421)
+     - 1.391 (-0.0715, missed)
      - schematic
-   * - sampler_vds: largest sampler Vds (V) (own)
+   * - sampler_vds (own) (V)
      - at most 1.32
-     - 1.268 (0.052)
-     - 1.240 (0.080)
-     - 1.394 (-0.074, missed)
+     - 1.268 (0.0518)
+     - 1.24 (0.0801)
+     - 1.394 (-0.0738, missed)
      - schematic
-   * - sampler_tracking: near-Nyquist track error (LSB) (own)
+   * - sampler_tracking (own) (LSB)
      - at most 0.25
-     - 0.014 (0.236)
-     - 0.011 (0.239)
-     - 0.008 (0.242)
+     - 0.013 (0.237)
+     - 0.0127 (0.237)
+     - 0.0082 (0.242)
      - schematic
-   * - sampler_feedthrough: hold feedthrough (LSB) (own)
+   * - sampler_feedthrough (own) (LSB)
      - at most 0.1
      - 0.0005 (0.0995)
      - 0.0002 (0.0998)
-     - 0.044 (0.056)
+     - 0.0397 (0.0603)
      - schematic
-   * - top_parasitic: top-plate parasitic (units) (own)
-     - at most 2
-     - 1.53 (0.47)
-     - 1.43 (0.57)
-     - 1.68 (0.32)
+   * - top_parasitic (own) (units)
+     - at most 2.0
+     - 1.638 (0.362)
+     - 1.491 (0.509)
+     - 1.674 (0.326)
      - schematic
-
-The drawn cells have sign-off configurations of their own, each with zero DRC errors, an LVS match and one row on the extracted cell, in the same run:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Row
-     - Limit (ns)
-     - tt
-     - ss_cold
-     - ff_hot
-   * - umbra_bit_slice
-     - decision latch resolve
-     - at most 1.0
-     - 0.294 (0.706)
-     - 0.489 (0.511)
-     - 0.203 (0.797)
-   * - umbra_reset_loop
-     - temporizer at trim2
-     - at most 1.2
-     - 0.563 (0.637)
-     - 0.936 (0.264)
-     - 0.400 (0.800)
-   * - umbra_comparator
-     - release to decision
-     - at most 0.75
-     - 0.521 (0.229)
-     - 1.407 (-0.657, missed)
-     - 0.420 (0.330)
-
-Two more figures of the model, from the same runs as its rows, are judged by no row:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - ENOB of the near-Nyquist SNDR (bits)
-     - 7.73
-     - 7.74
-     - 7.60
-   * - largest INL (LSB)
-     - 1.01
-     - 1.07
-     - 1.31
 
 The misses, each listed in signoff/pending:
 
@@ -641,16 +619,16 @@ The misses, each listed in signoff/pending:
 
    * - Row
      - Reason
-   * - offset
-     - At cm 0.057 V the preamp's gain is low when the latch acts, so the latch inputs' own mismatch sets what is left. Four designs of the preamp tail were tried and recorded in Design failures, Comparator.
+   * - comparator_delay
+     - At ss_cold with the first decision at cm 0.55 V, the top of the input common-mode window, the input pair has 63 mV of overdrive and takes 1.04 ns (Design failures, Comparator). It is met over the whole window at tt and ff_hot and up to 0.5 V at ss_cold.
    * - comparator_voltage
-     - The release node and the latch's inner nodes overshoot vdd through gate-drain capacitance, and at a 1.32 V supply the enable edges' own overshoot leaves no room. Four attempts are recorded in Design failures, Comparator.
+     - dp and dn dip below ground at release from the channel charge of their reset devices, and the enable edges and the outputs overshoot vdd, which at a 1.32 V supply leaves no room (1.36 V at ff_hot).
+   * - idle_current
+     - 6.40 uA at ff_hot against 5 uA. The comparator has no static path any more, and the rest has not been traced yet.
    * - sampler_vgs, sampler_vgd, sampler_vds
      - The clock buffers' track and trackb edges overshoot the 1.32 V rail, and the hold node is kicked past it, so no sampler design meets the row at a 1.32 V supply until those edges stop overshooting. Three attempts are recorded in Design failures, Sampler.
-   * - umbra_comparator release
-     - Once drawn, the preamp outputs carry 14 to 15 fF of wiring, which the preamp was not sized for. Four layouts and one preamp resize are recorded in Design failures, Layout. The macro therefore simulates the comparator's schematic.
 
-signoff/pending also holds the time of the sign-off run and the crossings. The whole `.ci/run` took 48.9 minutes on 8 cores in the run at commit 2c0ed55, against the half hour CI is given, and the crossings of the specification's ranges (Crossings document) missed the offset at cm 0.057 V at every crossing, the sampler voltages at ff_cold and sampler_vgd at tt_wcs.
+signoff/pending also holds the time of the sign-off run, the crossings, which were not run again for the rebuilt comparator, and the findings of the design review that are not built yet (a clock of any duty cycle, a trusted first code and a row on the sampler's boosted devices). The whole `.ci/run` took 38.5 minutes and 208 CPU minutes on 8 cores in the run at commit 554131a, against the half hour CI aims at.
 
 Drawn core
 ----------

@@ -34,47 +34,45 @@ The specification names tcllib's math::fourier for the model's FFT. tcllib 2.0 h
 
 The OSDI models are not loaded by ngspice itself. Under `signoff`, every run gets a start-up file that signoff writes into build/signoff/umbra/spice/.spiceinit, with an `osdi` line for each file in the kit's libs.tech/ngspice/osdi and SPICE_USERINIT_DIR and PDK set to match, so no set-up is needed for the make targets. To run a deck from build/ by hand, copy the kit's own start-up file, $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit, beside it and set PDK=ihp-sg13g2. That file loads psp103.osdi, psp103_nqs.osdi, r3_cmc.osdi and mosvar.osdi through $PDK_ROOT/$PDK, and this machine sets PDK=sky130A by default, so without the change ngspice finds no sg13_lv model.
 
-On a new machine, `make ramp` is the first check and `make test` the whole one (see Use). At tt, `make ramp` runs the 25 MS/s and the 40 MS/s ramp, which took 670 s and 527 s of ngspice CPU time in the sign-off run named under Results (cpu_s of each ramp), and `make ramp FSAMPLE=25e6` runs the first alone. Each ramp then runs the model's block testbenches at its corner for the model_agreement row, which took another 144 and 92 s there (model_cpu_s). Each ramp runs on one core, so its wall time is close to its CPU time: `make ramp` took 12 minutes and exited 0 on 2026-12-23 at commit 651ab5c, and a 10 MS/s ramp at tt took 923 s of CPU time and 15.5 minutes. `.ci/run`, which ends in `make test`, took 48.9 minutes of wall time on 8 cores in the sign-off run, measured in a clean clone.
+On a new machine, `make ramp` is the first check and `make test` the whole one (see Use). At tt, `make ramp` runs the 25 MS/s and the 40 MS/s ramp, which took 430 s and 404 s of ngspice CPU time in the sign-off run named under Results (cpu_s of each ramp), and `make ramp FSAMPLE=25e6` runs the first alone. Each ramp then runs the model's block testbenches at its corner for the model_agreement row, which took another 87 and 90 s there (model_cpu_s). Each ramp runs on one core, so its wall time is close to its CPU time. `.ci/run`, which ends in `make test`, took 38.5 minutes of wall time and 208 CPU minutes on 8 cores in that run, measured in a clean clone.
 
 ## Results
 
-Every figure below comes from `.ci/run` in a clean clone of this repository with an empty HOME, made on 2026-12-23 at commit 2c0ed55 (48.9 minutes on 8 cores, with 227 CPU minutes of simulation for the rows and 34 for the planted faults, which misses the half hour CI is given and is listed in signoff/pending). Every transistor figure is the same as in the previous sign-off run at commit f2a60b6, and every model figure is the same as in the runs of our own named in the datasheet. In it `signoff run signoff/umbra.toml` simulated bit_slice and reset_loop from their extracted layouts (capacitance only) and every other cell from its schematic, with junction areas and estimated wire loads, so the view of every whole-macro and core row is "bit_slice and reset_loop extracted". The comparator is drawn too, but the macro still simulates its schematic (see Drawn core in the datasheet). Block rows on the sampler, comparator and DAC alone are schematic. Transients use ngspice with KLU and reltol 1e-3, and mismatch rows use fixed seeds. A limit is the specification's unless the row is marked as our own, and those rows guard the design review's findings.
+Every figure below comes from `.ci/run` in a clean clone of this repository with an empty HOME, made on 2026-12-23 at commit 554131a (38.5 minutes and 208 CPU minutes on 8 cores, which misses the half hour CI aims at and is listed in signoff/pending). In it `signoff run signoff/umbra.toml` simulated the comparator, bit_slice and reset_loop from their extracted layouts (capacitance only) and the DAC, samplers and control from their schematics, with junction areas and estimated wire loads, so every whole-macro and core row is judged on the extracted core. signoff's own tables call these figures schematic, because some cells of each testbench are. Transients use ngspice with KLU and reltol 1e-3, and mismatch rows use fixed seeds. A limit is the specification's unless the row is marked as our own, and those rows guard the design review's findings.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ramp fit error, 17 conversions over +/-0.9 V | at most 1 LSB | 0 | 0 | 0.97 |
-| ramp eoc slack to the window's end | at least 0 ns | 15.4 | 6.33 | 19.3 |
-| eoc slack 50 uV above the MSB and 128/129 thresholds | at least 0 ns | 15.1 | 4.71 | 19.2 |
-| bit cycle at 1 LSB, -40 C / 125 C | at most 3.4 ns | 1.77 / 1.89 | 2.99 / 2.96 | 1.19 / 1.33 |
+| ramp fit error, 17 conversions over +/-0.9 V | at most 1 LSB | 0 | 0 | 0.77 |
+| ramp eoc slack to the window's end | at least 0 ns | 14.0 | 4.72 | 18.1 |
+| eoc slack 50 uV above the MSB and 128/129 thresholds | at least 0 ns | 13.9 | 3.94 | 18.1 |
+| bit cycle at 1 LSB, -40 C / 125 C | at most 3.4 ns | 1.89 / 2.06 | 3.22 / 3.19 | 1.28 / 1.46 |
 | bits resolved, 20 samples at -40 C and at 125 C | at least 8 | | 8 | |
-| comparator offset sigma, cm 0.5 / cm 0.057, 30 samples (schematic) | at most 5 mV | 3.07 / 4.96 | 2.31 / 4.19 | 4.24 / 6.82 (missed) |
-| power from vdd and vref at 25 MS/s | at most 0.6 mW | 0.538 | | |
-| 40 MS/s ramp: eoc slack, fit error (stretch) | at least 0 ns, at most 1 LSB | 4.10, 0 | | |
-| pin setup to eoc over the ramp (our own) | at least 0.1 ns | 0.194 | 0.165 | 0.211 |
-| codes 64 and 191 exact (our own) | 0 LSB | 0 | 0 | 0 |
-| reset window less MSB settling, -40 C / 125 C (our own) | at least 0 ns | 0.27 / 0.29 | 0.53 / 0.51 | 0.18 / 0.21 |
-| growth of the reset window per trim step (our own) | at least 0.03 ns | 0.089 | 0.140 | 0.062 |
-| clk fall to eoc over every trim word (our own) | at most 30 ns | 16.1 | 26.3 | 11.7 |
-| first valid conversion after power-up (our own) | at most the 2nd | 2nd | 2nd | 1st |
-| comparator release to decision at 1 LSB (our own, schematic) | at most 0.75 ns | 0.29 | 0.67 | 0.25 |
-| comparator largest device voltage (our own, schematic) | at most 1.32 V | 1.30 | 1.29 | 1.40 (missed) |
-| top-plate parasitic (our own, schematic) | at most 2 units | 1.53 | 1.43 | 1.68 |
-| sampler near-Nyquist error (our own, schematic) | at most 0.25 LSB | 0.014 | 0.011 | 0.008 |
-| sampler hold feedthrough (our own, schematic) | at most 0.1 LSB | 0.0005 | 0.0002 | 0.044 |
-| sampler largest device voltage (our own, schematic) | at most 1.32 V | 1.30 | 1.26 | 1.39 (missed) |
-| SNDR near Nyquist, worst of 5 samples (model) | at least 46 dB | 48.28 | 48.37 | 47.48 |
-| model against transistor codes on the ramp | at most 1 LSB | 1 | 1 | 1 |
-| DNL over 256 codes, worst of 5 samples (model, stretch) | at most 0.5 LSB | 1.00 (missed) | 1.06 (missed) | 1.30 (missed) |
+| comparator offset sigma, cm 0.5 / cm 0.057, 30 samples | at most 5 mV | 1.70 / 1.83 | 1.35 / 1.58 | 2.83 / 2.63 |
+| power from vdd and vref at 25 MS/s | at most 0.6 mW | 0.526 | | |
+| SNDR near Nyquist, worst of 5 samples (model) | at least 46 dB | 48.50 | 48.75 | 48.16 |
+| model against transistor codes on the ramp | at most 1 LSB | 1 | 0 | 1 |
+| DNL over 256 codes, worst of 5 samples (model, stretch) | at most 0.5 LSB | 0.12 | 0.07 | 0.24 |
+| offset shift from cm 0.5 to 0.057: mean, sigma (our own) | within 0.7 mV, at most 2 mV | -0.08, 0.51 | 0.21, 0.50 | -0.20, 1.22 |
+| width of code 128 from meta's thresholds (our own) | 0.75 to 1.25 LSB | 0.93 | 0.97 | 1.01 |
+| idle vdd current, eoc to the next conversion (our own) | at most 5 uA | 1.55 | 3.95 | 6.40 (missed) |
+| comparator delay, first decision at 0.45 / 0.5 / 0.55 V (our own) | at most 0.75 ns | 0.47 / 0.46 / 0.46 | 0.63 / 0.70 / 1.04 (missed) | 0.42 / 0.41 / 0.40 |
+| comparator largest device voltage (our own) | at most 1.32 V | 1.28 | 1.22 | 1.36 (missed) |
+| reset window less MSB settling, -40 C / 125 C (our own) | at least 0 ns | 0.17 / 0.16 | 0.44 / 0.39 | 0.054 / 0.036 |
+| growth of the reset window per trim step (our own) | at least 0.03 ns | 0.083 | 0.140 | 0.059 |
+| clk fall to eoc over every trim word (our own) | at most 30 ns | 17.5 | 27.6 | 13.0 |
+| top-plate parasitic (our own) | at most 2 units | 1.64 | 1.49 | 1.67 |
 
-The drawn cells pass their own configurations (zero DRC errors, an LVS match, one row on the extracted cell at each corner), except the comparator's release row:
+The 40 MS/s stretch rows, the sampler rows and every other row are in the datasheet's Results table (doc/datasheet.rst), written from the run's values.csv by doc/results.tcl. Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their figures and reasons.
+
+The drawn cells pass their own configurations (zero DRC errors, an LVS match, one row on the extracted cell at each corner):
 
 | cell | area | row on the extracted cell | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | umbra_bit_slice | 1113 um2 | decision latch resolve, at most 1.0 ns | 0.29 | 0.49 | 0.20 |
 | umbra_reset_loop | 1318 um2 | temporizer at trim2, at most 1.2 ns | 0.56 | 0.94 | 0.40 |
-| umbra_comparator | 648 um2 | release to decision, at most 0.75 ns | 0.52 | 1.41 (missed) | 0.42 |
+| umbra_comparator | 488 um2 | release to decision, at most 0.75 ns | 0.40 | 0.67 | 0.44 |
 
-The ramp's power includes 34 uA of vdd current between eoc and the next rising clk edge at tt. At ff_hot the ramp's codes from 137 to 239 read one above their ideal codes, and code 255, which cannot go higher, lies 0.97 LSB below the best-fit line, which is the fit error there. The model rows come from the model bench, whose blocks are simulated at the same corner and sample, and the agreement from the ramp at each corner, which simulates the model's blocks itself (Behavioural model in the datasheet). The DNL misses its stretch limit in the samples whose comparator offset moves by about a LSB along the common-mode walk. Each block's shortest bench was also run at the crossings of the specification's ranges, and its results are in the Crossings document. Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their figures and reasons. The datasheet (doc/datasheet.rst) gives every row at every corner with its margin and view, and the pins, timing and power that an integrator needs.
+Outside CI, `make offset-mc` gave an offset sigma of 3.05 mV at ff_hot and 2.21 mV at tt over 200 samples at cm 0.057 V (comparator extracted), on 2026-12-23 at commit 554131a.
 
 ## Use
 

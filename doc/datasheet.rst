@@ -278,7 +278,7 @@ Input range and overrange
 
 The converter's full scale is +/-vref differential about a 0.5 V common mode, so each input moves between 0.05 and 0.95 V. Switching every bottom plate moves a top plate by vref times 127 units over the plate's whole capacitance (127 units plus the parasitic), which is 0.889, 0.890 and 0.888 V at tt, ss_cold and ff_hot (range_v of the dac testbench, run at commit 554131a), slightly less than vref.
 
-The input common mode may lie anywhere from 0.45 to 0.55 V. The first decision is made at the input common mode, and monotonic switching walks the top plates' common mode down by 0.443 V over the conversion, so the last decision is made between 0.007 and 0.107 V. The comparator_delay row runs the first decision at 0.45, 0.5 and 0.55 V with the last one 0.443 V lower. It is met over the whole window at tt and ff_hot, and at ss_cold up to 0.5 V. At ss_cold with the first decision at 0.55 V it takes 1.03 ns against 0.75 ns (extracted comparator), because at 1.08 V and -40 C the input pair has only 63 mV of overdrive there. The row is listed as missed, and no whole-macro testbench has been run at that common mode.
+The input common mode may lie anywhere from 0.45 to 0.55 V. The first decision is made at the input common mode, and monotonic switching walks the top plates' common mode down by 0.443 V over the conversion, so the last decision is made between 0.007 and 0.107 V. The comparator_delay row runs the first decision at 0.45, 0.5 and 0.55 V with the last one 0.443 V lower. It is met over the whole window at tt and ff_hot, and at ss_cold up to 0.5 V. At ss_cold with the first decision at 0.55 V it takes 1.03 ns against 0.75 ns (extracted comparator), because at 1.08 V and -40 C the input pair has only 63 mV of overdrive there. The row is listed as missed, and no whole-macro testbench has been run at that common mode. The offset at both ends of the window, run once outside CI with `signoff sim signoff/umbra.toml offset --samples 30 --at cm=CM` at commit 554131a (comparator extracted), is 1.81, 1.39 and 3.10 mV at tt, ss_cold and ff_hot with the first decision at 0.45 V, 1.60, 1.31 and 2.60 mV at 0.55 V, 2.10, 1.83 and 3.03 mV with the last decision at 0.007 V, and 1.67, 1.46 and 2.35 mV at 0.107 V. Over 200 samples at cm 0.057 V (`make offset-mc`, same commit) the sigma is 3.05 mV at ff_hot and 2.21 mV at tt.
 
 An input beyond the top of the range finds the positive side higher at every decision, because the DAC can lower it by at most its full range, so the code is 255. An input below the bottom of the range gives 0 in the same way. By design the code clips there rather than wrapping. The ramp's end levels, the mid-codes of 0 and 255 at -0.8965 V and +0.8965 V, returned 0 and 255 at every corner. In the run at commit 2c0ed55, before the comparator was rebuilt, the upper half of the ramp read one code high at ff_hot (code error plot below) and code 255 lay 0.97 LSB below the best-fit line. In the run at commit 554131a the fit error at ff_hot is 0.77 LSB. No input beyond +/-0.9 V was simulated, so the device voltages of the sampler for such an input are not known.
 

@@ -1,7 +1,7 @@
 # Prints the datasheet's results table from the values.csv of a sign-off run:
 #   tclsh doc/results.tcl build/signoff/umbra/spec/values.csv
 
-package require csv
+source [file join [file dirname [info script]] values.tcl]
 
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh doc/results.tcl VALUES_CSV"
@@ -43,30 +43,15 @@ set rows [concat [spec_blocks signoff/umbra.limits.toml 0] [spec_blocks signoff/
 # values by row and corner, in the order the run wrote them
 set values [dict create]
 set views [dict create]
-set channel [open $path r]
-gets $channel header
-if {$header ne "row,where,value,unit,netlist"} {
-    puts stderr "results: $path has header '$header'"
+if {[catch {values::read $path $corners} rows_read]} {
+    puts stderr "results: $rows_read"
     exit 1
 }
-while {[gets $channel line] >= 0} {
-    if {$line eq ""} {
-        continue
-    }
-    lassign [csv::split $line] row where value unit view
-    if {![string is double -strict $value]} {
-        puts stderr "results: $path gives '$value' for $row at $where"
-        exit 1
-    }
-    set corner [lindex [split $where " ,"] 0]
-    if {$corner ni $corners} {
-        puts stderr "results: $path names corner '$corner'"
-        exit 1
-    }
+foreach entry $rows_read {
+    lassign $entry row corner value unit view
     dict lappend values $row,$corner $value
     dict set views $row $view
 }
-close $channel
 
 # The margin of a cell is that of its worst value; negative is a miss.
 proc margin {row value} {

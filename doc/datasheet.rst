@@ -8,7 +8,7 @@ The input is tracked while clk is high and sampled on the falling edge. A bootst
 Where the figures come from
 ---------------------------
 
-The comparator was rebuilt and drawn again after the sign-off run of commit 2c0ed55 on 2026-12-23. The Results table, Drawn core, the input common-mode window and the comparator figures come from the sign-off run of commit 554131a on the same day, which ran `.ci/run` in a clean clone (the run in the README). The other sections (pins, timing, trim, power split and power against sample rate, power-up, the behavioural model and the plots other than the layout) still give figures from the runs they name, made with the earlier comparator, its 4 um DAC unit and the earlier bitcycle and trim testbenches, and have not been measured again. The scripts in doc/plots that compute or draw figures take a run folder (build/signoff/umbra/spec of a clone) as their argument. Each figure names its view:
+The comparator was rebuilt and drawn again after the sign-off run of commit 2c0ed55 on 2026-12-23. The Results table, Drawn core, the input common-mode window, the comparator figures, and the clocks run and the first five rows of the output timing in Timing come from the sign-off run of commit 554131a on the same day, which ran `.ci/run` in a clean clone (the run in the README). The other sections and figures (pins, the rest of Timing, trim, power split and power against sample rate, power-up, the behavioural model and the plots other than the layout) still give figures from the runs they name, made with the earlier comparator, its 4 um DAC unit and the earlier bitcycle and trim testbenches, and have not been measured again. The scripts in doc/plots that compute or draw figures take a run folder (build/signoff/umbra/spec of a clone) as their argument. Each figure names its view:
 
 .. list-table::
    :header-rows: 1
@@ -103,31 +103,36 @@ The reference current is the mean from the first clk fall to the last window's e
 Timing
 ------
 
-A conversion starts at the falling edge of clk and must end before the next rising edge, because that edge resets every latch. The code is taken by the output flip-flops two gate delays after the eighth latch has resolved, and eoc rises after six more slow stages, so d7..d0 have settled at the pins before eoc rises. The code is then held until the pins move late in the next conversion, so the previous code stays on the pins through the whole track. eoc falls 1.8 to 4.3 ns after clk rises, once the latches have been reset.
+A conversion starts at the falling edge of clk and must end before the next rising edge, because that edge resets every latch. The code is taken by the output flip-flops two gate delays after the eighth latch has resolved, and eoc rises after six more slow stages, so d7..d0 have settled at the pins before eoc rises. The code is then held until the pins move late in the next conversion, so the previous code stays on the pins through the whole track. eoc falls once the latches have been reset (clk rise to eoc fall in the output timing table).
 
 .. figure:: plots/timing_tt.png
 
-   clk, eoc, d7 and d0 over conversions 8 and 9 of the 25 MS/s ramp at tt (codes 119 and 136), drawn by plots.tcl from the ramp record of the sign-off run (core extracted).
+   clk, eoc, d7 and d0 over conversions 8 and 9 of the 25 MS/s ramp at tt (codes 119 and 136), drawn by plots.tcl from the ramp record of the sign-off run of commit f2a60b6 (core extracted, with the comparator before its rebuild).
 
-The clk limits hold with the default trim (trim2).
+Every whole-macro testbench runs clk 25% high and uses the default trim (trim2). The table gives the clocks that the sign-off run of commit 554131a ran on the whole macro. No other clock was run there, so this datasheet gives no clk limits beyond these two clocks. A control whose conversion window does not depend on the duty cycle, and the range of clocks it accepts, are not built yet (duty_cycle in signoff/pending).
 
-.. list-table:: clk limits (ns)
+.. list-table:: clocks run on the whole macro (ns)
    :header-rows: 1
 
-   * - Limit
+   * - Sample rate
+     - clk high
+     - clk low
+     - Corners
+     - Rows
+   * - 25 MS/s
+     - 10
+     - 30
+     - tt, ss_cold, ff_hot
+     - every other whole-macro row
+   * - 40 MS/s
+     - 6.25
+     - 18.75
      - tt
-     - ss_cold
-     - ff_hot
-   * - clk high, least
-     - 6.25
-     - 6.25
-     - 6.25
-   * - clk low, least
-     - 15.1
-     - 25.5
-     - 11.1
+     - speed_40 and speed_40_linearity (stretch)
 
-The least high time is the 6.25 ns track of the sampler testbench, whose held near-Nyquist sine is within 0.014 LSB of its fit (schematic, every corner). The whole macro ran with 6.25 ns high only in the 40 MS/s ramp at tt, and with 10 ns or more elsewhere. The least low time is the longest clk fall to eoc at the corner, which the meta testbench gives for an input 50 uV from a threshold, plus the least data setup to eoc as a margin, rounded up. The clock was always 25% high in the testbenches, and no other duty cycle was run.
+clk must stay low for longer than the longest clk fall to eoc rise in the output timing table, or the next rising edge ends the conversion before eoc. At ss_cold a low time of 25.5 ns fails for an input near a threshold (the second row of that table).
+
+The least clk high time run on the whole macro is thus 6.25 ns at tt, in the 40 MS/s ramp, and 10 ns at ss_cold and ff_hot. In the sampler testbench the switch alone tracks in 6.25 ns, and its held near-Nyquist sine is within 0.014 LSB of its fit at every corner (schematic), but at ss_cold the whole macro does not convert right with 6.25 ns high: a whole-macro run there with 6.25 ns high and 33.75 ns low, outside CI, returned wrong codes, where the same inputs with 10 ns high gave the right ones.
 
 .. list-table:: output timing (ns)
    :header-rows: 1
@@ -137,25 +142,25 @@ The least high time is the 6.25 ns track of the sampler testbench, whose held ne
      - ss_cold
      - ff_hot
    * - clk fall to eoc rise, longest over the ramp
-     - 14.65
-     - 23.67
-     - 10.72
+     - 15.96
+     - 25.28
+     - 11.92
    * - clk fall to eoc rise, input 50 uV from a threshold
-     - 14.89
-     - 25.29
-     - 10.79
+     - 16.14
+     - 26.06
+     - 11.95
    * - clk fall to eoc rise, longest over every trim word
-     - 16.15
-     - 26.29
-     - 11.72
+     - 17.49
+     - 27.64
+     - 12.97
    * - eoc rise to the next clk rise, least over the ramp
-     - 15.35
-     - 6.33
-     - 19.28
+     - 14.04
+     - 4.72
+     - 18.08
    * - data setup to eoc rise, least over the ramp
-     - 0.194
-     - 0.165
-     - 0.211
+     - 0.1931
+     - 0.1645
+     - 0.2102
    * - clk rise to eoc fall
      - 2.47 to 2.54
      - 4.10 to 4.28
@@ -165,7 +170,7 @@ The least high time is the 6.25 ns track of the sampler testbench, whose held ne
      - 22.55
      - 10.18
 
-The ramp rows come from `tclsh doc/plots/timing.tcl RUN_DIR` on the 25 MS/s ramp records (core extracted), which also found no data pin moving during any track. The second row is 30 ns less the meta testbench's eoc slack, and the third is the trim testbench's eoc figure with 1 LSB at the comparator (both core extracted). At 40 MS/s and tt, eoc rose 14.65 ns after clk fell and 4.10 ns before clk rose, with 0.196 ns of setup.
+The first five rows come from the sign-off run of commit 554131a (core extracted). The first is 30 ns less the ramp_eoc row, the second 30 ns less the meta_eoc row, the third is the trim_eoc row (1 LSB at the comparator), the fourth the ramp_eoc row and the fifth the eoc_setup row. The last two rows come from `tclsh doc/plots/timing.tcl RUN_DIR` on the 25 MS/s ramp records of the sign-off run of commit f2a60b6 (core extracted, with the comparator before its rebuild), which also found no data pin moving during any track, and have not been measured again. At 40 MS/s and tt, eoc rose 15.96 ns after clk fell, which is the 18.75 ns window less the 2.795 ns of the speed_40 row (sign-off run of commit 554131a).
 
 Trim
 ----
@@ -648,7 +653,7 @@ From its Section 3.1 we take the DAC control loop. The decision latches are Stro
 
 From its Section 3.2 we take the comparator reset loop: node A (cmp_en) with a ratioed PMOS pull-up through a NAND, NMOS pull-downs that must win at every corner, and a delay-inverter temporizer whose taps are selected by transmission gates. Our temporizer is preset by cmp_en (its stages alternate NOR2 and NAND2 with cmp_en as the second input), so a rising cmp_en sets the line within a gate delay and only the reset edge ripples down to the tap. Its five taps sit at stages 2, 4, 6, 8 and 10. The loop differs from the thesis in one point: node A is pulled low by the enabled slice once its latch has resolved, not by valid directly, so a metastable decision always leaves the DAC its whole settling window. That pull-down is gated by the slice's shift flip-flop output, which falls as soon as the comparator is back in reset, so node A is let go before the shortest temporizer tap and the trim sets the window.
 
-From its Section 3.3.2 we take the NAND valid in place of an XOR. A metastable decision lets both comparator outputs fall, which still fires valid and moves the loop on, and as the section notes, the code is then off by at most 1 LSB. The metastability detectors that the section weighs are left out. Our latches carry long, narrow keepers that finish a metastable decision after the comparator has reset, and eoc and the node A pull-down wait for the latch to resolve. With the input 50 uV from a threshold, eoc still came 4.71 ns before the window's end at ss_cold (meta_eoc row).
+From its Section 3.3.2 we take the NAND valid in place of an XOR. A metastable decision lets both comparator outputs fall, which still fires valid and moves the loop on, and as the section notes, the code is then off by at most 1 LSB. The metastability detectors that the section weighs are left out. Our latches carry long, narrow keepers that finish a metastable decision after the comparator has reset, and eoc and the node A pull-down wait for the latch to resolve. With the input 50 uV from a threshold, eoc still came 3.94 ns before the window's end at ss_cold (meta_eoc row).
 
 Two features of the thesis are dropped. Its converter resolves 11 bits in 13 steps, whose redundant first steps tolerate decision errors, and its comparator noise control (Section 3.3.1) switches capacitors onto the preamp outputs after a chosen step, fast and noisy for the redundant steps, slow and quiet for the last ones. At 8 bits we use eight binary steps with no redundancy, because the MSB step settles to 0.5 LSB with 0.18 ns or more to spare in the shortest reset window (reset_window row). A single comparator setting is used throughout, because the comparator's noise, 0.52 to 0.95 mV rms by the .noise estimate, is well below the 2.03 mV rms of quantization noise. The sndr row checks that at every corner with the model. The next version, at 10 bits, brings redundant steps back.
 

@@ -178,6 +178,11 @@ The landed converter was read again as a whole, with short runs for each case. D
      - moderate
      - Not built yet: no eoc before the bootstrap capacitors are charged, or a right first code.
      - Open, listed in signoff/pending (row powerup_valid is met as it reads today).
+   * - clk
+     - The datasheet's clk limits came from figures of the comparator before its rebuild; runs at them ended no conversion (tt, ff_hot) or gave wrong codes (ss_cold).
+     - moderate
+     - Limits withdrawn; the datasheet gives the clocks run.
+     - Open: duty_cycle in signoff/pending.
    * - minor
      - The top_parasitic row's text gave 20 fF units where the unit is 24.6 fF at tt, and the comparator's comment credited the latch inputs with the offset that the cross-coupled pair set.
      - minor
